@@ -1,0 +1,38 @@
+# prism-tap build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist test pytest signoff clean testpath
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/prism_tap.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build
+
+# block testbench of the detector and mux at typical, outside the sign-off
+testpath: netlist
+	benches/blocks/run.sh testpath

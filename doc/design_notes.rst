@@ -1,0 +1,68 @@
+Design notes
+============
+
+Each entry is a failure met while building the first schematic, with its cause and its fix.
+Figures name the run that made them. Every figure here is from the schematic (transistors with
+junction areas and estimated wire loads, passives as models); nothing is drawn yet.
+
+Shared ground return made the two stages oscillate near 40 GHz
+--------------------------------------------------------------
+
+Cause. In the first ground network the stage-1 and stage-2 taps reached the pad ground only
+through the chain of inductor returns (L_in, the interstage, L_c2, L_out). Stage 2's return
+current then flowed under stage 1's emitter, which closed a loop through the ground. At
+fast_cold the input turned active at 37 to 41 GHz (S11 up to +2 dB), with K at -0.3 and delta at
+1.3. Tying either stage tap to the reference by an ideal short restored K above 2, which located
+the loop. Shorting the supply straps or making the cascode decaps ideal did not help.
+
+Fix. Each stage tap now has its own 10 pH strap to the pad ground (``xg_s1`` and ``xg_s2`` in
+``prism_tap.spice``), as the emitter vias of each stage would in the layout. The taps are still
+separate nets joined only through return reactances.
+
+Supply power close to the 40 mW limit
+-------------------------------------
+
+Cause. With Q1 of 4 emitters and Q3 of 8, the one-emitter sense devices and the equal-density
+bias replicas each carried 1.1 mA, and the whole amplifier drew 19.8 mA, 39.6 mW at tt (``op``
+at tt).
+
+Fix. Q1 and Q2 have 6 emitters and Q3 and Q4 have 12, so every sense and replica unit carries
+0.75 mA. The stage currents were trimmed to 4.5 and 9 mA by the pmos mirror widths.
+
+Top cascode over 1.5 V under the -22 dBm tone
+---------------------------------------------
+
+Cause. The first output network presented about 600 ohm at c2 (the voltage at c2 was 3.4 times
+that at rf_out at 60 GHz), and Q4 swung to 1.90 V under a -22 dBm tone at tt (``op`` at tt).
+
+Fix. vcas2 moved from vcc - 0.12 V to vcc - 50 mV, so Q4 holds one Vbe of DC. The output
+network was resized with the voltage ratio from c2 to rf_out held under 1.15 across the band,
+a load line near 66 ohm.
+
+Detector reads u low against the base amplitude
+-----------------------------------------------
+
+Cause. The block bench ``benches/blocks/testpath.sp`` drives det_in with a known 60 GHz
+amplitude and compares the u that the ratio readout gives with the u of the amplitude at Qd's
+base. At tt the ratio gives 0.75 of it (0.76 at fast_cold, 0.73 at slow_hot, 0.67 at
+slow_cold). Most of the loss is Qd's emitter resistance (28.5 ohm at 100 uA) and the rest is
+its collector-voltage dependence. A lone npn13G2 driven at its base gives 0.63 of the ideal
+I0(u) - 1 for the same reason.
+
+Fix. The tester's constant is the effective coupling from rf_out to an ideal square-law
+junction, taken from the whole amplifier at tt (``infer`` at tt): the cap divider's 0.239
+times the detector's own factor. What is left over the corners is printed by ``infer`` as
+``gain_error_db``. Halving Id0 would halve the emitter-resistance loss, but it doubles the load
+resistance and the test-pin settling time, which the 15 ns transient cannot afford.
+
+Test-pin settling inside the 15 ns transient
+--------------------------------------------
+
+Cause. The test pin is the detector's 9 kohm load behind a transmission gate into the pin and
+meter capacitance, a time constant of about 2.1 ns. Reading det first and dm second inside one
+15 ns transient left each reading 1 to 2 mV short of its final value, against a det step of
+about 40 mV at -35 dBm.
+
+Fix. ``infer`` selects dm from the operating point, where it is already settled, reads it at
+0.9 to 1.4 ns, then selects det after a break-before-make gap and reads it at 14.4 to 14.9 ns,
+more than six time constants later. The RF-off run reads the same way.

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who saw only the specification
+and the plan and worked concrete cases by hand. The first review found R1 to R9, the second
+found S1 to S4. Each row names the fix and the run that now covers the case. A case whose part
+is not built yet is on the pending list of the sign-off (``signoff/pending``) and says so here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An idle current-sense npn steered to vcc sees 1.85 to 2.05 V, above the 1.5 V row.
+     - high
+     - One emitter of sense beside Q1 and beside Q3, sharing base and ground tap. Its collector
+       always sits on a diode-connected sg13_hv pmos, so it holds about 1.0 V in every state.
+       Only the mirror output is switched.
+     - ``op``: ``vce_max_v`` over every HBT with sel at 0, 1, 2 and 3, every corner
+   * - R2
+     - An hv pmos with its n-well on ``sub`` forward-biases the well by the whole supply.
+     - high
+     - Every sg13_hv pmos body is on vcc. nmos bodies and npn substrate pins are on ``sub``.
+     - ``op``: ``power_mw`` at tt. LVS of tap_core is not built yet (pending).
+   * - R3
+     - Detector pair mismatch (about 14% sigma) is a gain error of 1.0 to 1.4 dB.
+     - high
+     - The tester takes the ratio of the det and dm drops, RF on over RF off, which cancels the
+       loads, the bias and the pair's area mismatch.
+     - ``tests/test_tester.py`` (pair ratio 0.8 and 1.25 in both orders); ``infer_mismatch``
+   * - R4
+     - S21 falls by 4.5 to 5 dB from tt to slow_hot, and fast_cold gains 4 to 8 dB.
+     - high
+     - The tt schematic aims at 19 dB. Stability is judged at fast_cold.
+     - ``sp`` at every corner
+   * - R5
+     - A 4.5 mA output stage compresses near -25 dBm input at fast_cold.
+     - high
+     - The output stage runs at 9 mA (Q3 and Q4 of 12 emitters).
+     - ``p1db`` needs the model, which is not built yet (pending)
+   * - R6
+     - The RF swing lifts the top cascode over 1.5 V at fast_cold.
+     - high
+     - The cascode bases follow vcc. vcas2 sits 50 mV below vcc, so Q4 holds one Vbe and keeps
+       about 0.5 V of swing. The output network holds the load line at c2 near 50 ohm.
+     - ``op``: ``vce_max_v`` with a -22 dBm tone, every corner
+   * - R7
+     - Stagger tuning set at tt alone gives 3.1 dB ripple under a common 6% shift.
+     - medium
+     - The network was sized against tt, slow_hot and fast_cold together, with damping
+       resistors across the primary and across L_c2.
+     - ``sp``: ``ripple_db`` at every corner
+   * - R8
+     - Stepping tap_ctrl through four readings at 0.4 ps costs 4 to 7 CPU minutes a run.
+     - medium
+     - ``infer`` drives the enables statically and reads det then dm in one RF-on transient of
+       15 ns. Planted faults aim at short benches.
+     - CPU time of each bench in the design notes
+   * - R9
+     - An .sp analysis has no clock, so an enabled run could equal a disabled one.
+     - medium
+     - ``testen`` drives the level shifter inputs directly and fails unless the det gate is at
+       vcc and the other two at 0.
+     - ``testen`` at every corner
+   * - S1
+     - The RF rows are judged on the schematic only, so wiring capacitance at b3 and c2 could
+       detune both tanks unseen.
+     - high
+     - Not built yet. The benches instantiate ``tap_core`` through ``prism_tap``, so once its
+       layout is given every RF bench runs the extracted core inside the inductor, decap and
+       ground models.
+     - pending: the drawn tap_core and the extracted rows
+   * - S2
+     - At fast_cold the output stage cannot deliver the power for -22 dBm input P1dB within
+       1.5 V of Vce.
+     - high
+     - vcas2 moved to 50 mV below vcc and the load line at c2 held near 50 ohm, so Q4 has about
+       0.5 V of swing under 1.5 V. Whether P1dB reaches -22 dBm needs the model.
+     - ``op`` (Vce under the tone); ``p1db`` pending with the model
+   * - S3
+     - K and delta can pass while an inner node oscillates, hidden behind the cascodes.
+     - high
+     - A ``kick`` bench kicks every port (supply, substrate, reference, both RF ports) with the
+       RF off and requires the ringing to fall by 40 dB within 1.3 ns, at a 0.5 ps step.
+     - ``ring`` row, every corner
+   * - S4
+     - No figure covers the current sense, and no bench runs tap_ctrl into the mux.
+     - medium
+     - ``op`` now reads the sense current with the test pin forced to 1.0 V and holds it to
+       (Ic1 + Ic3)/100 within 10%. The mode-change bench through tap_ctrl waits for tap_ctrl.
+     - ``sense`` row; mode-change bench pending with tap_ctrl

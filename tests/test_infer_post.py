@@ -1,0 +1,68 @@
+"""Tests of the infer testbench post-processing on stored logs."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(signoff_dir):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "prism_tap.infer_post"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def run_case(case, tmp_path):
+    shutil.copy(CASES / case, tmp_path / "run.log")
+    return run_post(tmp_path)
+
+
+def figure(stdout, name):
+    matches = re.findall(rf"^{name} = (-?\d+\.\d{{4}})$", stdout, re.MULTILINE)
+    assert len(matches) == 1, stdout
+    return float(matches[0])
+
+
+def test_good_log(tmp_path):
+    # Drops 0.5, 0.55, 0.53174169 and 0.55 V give I0(u) = 1.06348338, so u = 0.5.
+    # VT(27 C) = 25.8649 mV, v_base = 12.9325 mV, v_out = 72.654 mV,
+    # P_out = 52.786 uW = -12.7748 dBm, gain 22.2252 dB against S21 of 21.5 dB.
+    result = run_case("infer_good.log", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "inferred_gain_db") == pytest.approx(22.2252, abs=2e-4)
+    assert figure(result.stdout, "gain_error_db") == pytest.approx(0.7252, abs=2e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("infer_missing.log", "dm_off_v: missing"),
+    ("infer_failed_meas.log", "det_on_v: measure failed"),
+    ("infer_failed_value.log", "det_on_v: measure failed"),
+    ("infer_garbled.log", "det_on_v: not a number"),
+    ("infer_swapped.log", "swapped"),
+])
+def test_bad_log(case, message, tmp_path):
+    result = run_case(case, tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "inferred_gain_db" not in result.stdout
+
+
+def test_no_signoff_dir():
+    result = run_post(None)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_no_run_log(tmp_path):
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
