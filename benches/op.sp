@@ -74,13 +74,13 @@ foreach sel 3 1 2 0
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.sense2) - v(xdut.gnd_s2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(iref) - v(xdut.xcore.x3.e1))
+  let each = vecmax(v(iref) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.x3.pd) - v(xdut.xcore.x3.e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n4) - v(xdut.xcore.x3.e3))
+  let each = vecmax(v(xdut.xcore.x3.n4) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n5) - v(xdut.xcore.x3.e4))
+  let each = vecmax(v(xdut.xcore.x3.n5) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.x3.n1) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq

@@ -4,12 +4,12 @@
 * through those return inductances and the straps below.
 
 * inductor values, shared with the passives bench
-.param l_in_value=78.4p l_p_value=33.3p l_s_value=55.6p k_is_value=0.396 l_c2_value=89.5p l_out_value=119.6p
+.param l_in_value=80.9p l_p_value=208.5p l_s_value=63.2p k_is_value=0.399 l_c2_value=29.1p l_out_value=32.1p
 
 .subckt prism_tap rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test
 + lin={l_in_value} lp={l_p_value} ls={l_s_value} kx={k_is_value} lc2={l_c2_value} lout={l_out_value}
 
-xcore rf_in b1 vb1 c1 vcc_s1 b3 vb3 vcas1 vcas2 c2 vcc_s2 o2 rf_out vcc vdd_dig iref
+xcore rf_in b1 vb1 c1 vcc_s1 b3 vb3 vcas1 vcas2 c2 vcc_s2 vfeed2 o2 rf_out vcc vdd_dig iref
 + en_sense en_det en_dm test gnd_s1 gnd_s2 gnd_dc sub tap_core
 
 * input match, shunt half
@@ -29,16 +29,20 @@ xg_s1 gnd gnd_s1 metal_strap l=10p
 xg_s2 gnd gnd_s2 metal_strap l=10p
 xg_dc gnd_s1 gnd_dc metal_strap l=30p
 
-* supply feed from the vcc rail to each stage's supply tap
+* supply feed from the vcc rail to each stage's supply tap; stage 2 feeds its tap
+* through its own 16 ohm resistor
 xv_s1 vcc vcc_s1 metal_strap l=30p
-xv_s2 vcc vcc_s2 metal_strap l=30p
+xv_s2 vcc vfeed2 metal_strap l=30p
 
-* decaps, each to its own stage tap
+* decaps, each to its own stage tap; vcas2 takes three, because Q4's base current
+* spikes under a large tone bounced a single one by 0.2 V
 xd_vb1 vb1 gnd_s1 tap_decap
 xd_cas1 vcas1 gnd_s1 tap_decap
 xd_vcc1 vcc_s1 gnd_s1 tap_decap
 xd_vb3 vb3 gnd_s2 tap_decap
 xd_cas2 vcas2 gnd_s2 tap_decap
+xd_cas2b vcas2 gnd_s2 tap_decap
+xd_cas2c vcas2 gnd_s2 tap_decap
 xd_vcc2 vcc_s2 gnd_s2 tap_decap
 xd_vcc vcc gnd_dc tap_decap
 .ends prism_tap

@@ -16,139 +16,127 @@ C {iopin.sym} -200 -440 0 0 {name=p8 lab=sub}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=e1}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gnd_dc}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=sub}
 T {reference diode for the 100 uA input} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R1 model=rppd w=1e-6 l=11.34e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 0 120 0 0 {name=l5 lab=e1}
-C {lab_pin.sym} 0 180 0 0 {name=l6 lab=gnd_dc}
-T {3 kohm: 0.3 V of degeneration, so area\nmismatch moves the mirror by under 1%} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 lab=pd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=iref}
-C {lab_pin.sym} 320 30 0 1 {name=l9 lab=e2}
-C {lab_pin.sym} 320 0 0 1 {name=l10 lab=sub}
-T {1:1 into the pmos diode} 360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 model=rppd w=1e-6 l=11.34e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 300 120 0 0 {name=l11 lab=e2}
-C {lab_pin.sym} 300 180 0 0 {name=l12 lab=gnd_dc}
-T {as R1} 360 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=pd}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=iref}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=e2}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=sub}
+T {Widlar output: 8 emitters, so its current\nrises with temperature (84 uA at -40 C,\n112 uA at 85 C) and gm holds better} 360 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 model=rppd w=1e-6 l=2.01e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 300 120 0 0 {name=l9 lab=e2}
+C {lab_pin.sym} 300 180 0 0 {name=l10 lab=gnd_dc}
+T {590 ohm: 100 uA at 27 C from\nVT ln(8 x 100 uA / I) = I R} 360 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=n4}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=iref}
-C {lab_pin.sym} 620 30 0 1 {name=l15 lab=e3}
-C {lab_pin.sym} 620 0 0 1 {name=l16 lab=sub}
+C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=n4}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=iref}
+C {lab_pin.sym} 620 30 0 1 {name=l13 lab=gnd_dc}
+C {lab_pin.sym} 620 0 0 1 {name=l14 lab=sub}
 T {100 uA sink that sets vcas1} 660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 150 0 0 {name=R3 model=rppd w=1e-6 l=11.34e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 600 120 0 0 {name=l17 lab=e3}
-C {lab_pin.sym} 600 180 0 0 {name=l18 lab=gnd_dc}
-T {as R1} 660 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 -30 0 1 {name=l19 lab=n5}
-C {lab_pin.sym} 880 0 0 0 {name=l20 lab=iref}
-C {lab_pin.sym} 920 30 0 1 {name=l21 lab=e4}
-C {lab_pin.sym} 920 0 0 1 {name=l22 lab=sub}
+C {lab_pin.sym} 920 -30 0 1 {name=l15 lab=n5}
+C {lab_pin.sym} 880 0 0 0 {name=l16 lab=iref}
+C {lab_pin.sym} 920 30 0 1 {name=l17 lab=gnd_dc}
+C {lab_pin.sym} 920 0 0 1 {name=l18 lab=sub}
 T {100 uA sink that sets vcas2} 960 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 150 0 0 {name=R4 model=rppd w=1e-6 l=11.34e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 900 120 0 0 {name=l23 lab=e4}
-C {lab_pin.sym} 900 180 0 0 {name=l24 lab=gnd_dc}
-T {as R1} 960 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R5 model=rppd w=1e-6 l=9.40e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l25 lab=vcc}
-C {lab_pin.sym} 600 -270 0 0 {name=l26 lab=vcas1}
-T {2500 ohm: vcas1 = vcc - 0.27 V, so Q2 holds\nabout 1.15 V at every supply} 660 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R6 model=rppd w=1e-6 l=11.34e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 600 -180 0 0 {name=l27 lab=vcas1}
-C {lab_pin.sym} 600 -120 0 0 {name=l28 lab=n4}
-T {0.3 V drop keeps Q3 under 1.5 V} 660 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R5 model=rppd w=1e-6 l=5.15e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=l19 lab=vcc}
+C {lab_pin.sym} 600 -270 0 0 {name=l20 lab=vcas1}
+T {1400 ohm: vcas1 = vcc - 0.15 V, so Q2 holds\nabout 1.05 V and keeps its swing under 1.5 V} 660 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -150 0 0 {name=R6 model=rppd w=1e-6 l=26.81e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 600 -180 0 0 {name=l21 lab=vcas1}
+C {lab_pin.sym} 600 -120 0 0 {name=l22 lab=n4}
+T {0.7 V drop keeps this sink under 1.5 V} 660 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R7 model=rppd w=1e-6 l=1.39e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 0 {name=l29 lab=vcc}
-C {lab_pin.sym} 900 -270 0 0 {name=l30 lab=vcas2}
+C {lab_pin.sym} 900 -330 0 0 {name=l23 lab=vcc}
+C {lab_pin.sym} 900 -270 0 0 {name=l24 lab=vcas2}
 T {430 ohm: vcas2 = vcc - 50 mV, so Q4 sits\nat one Vbe and keeps 0.5 V of swing under 1.5 V} 960 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=R8 model=rppd w=1e-6 l=19.08e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 900 -180 0 0 {name=l31 lab=vcas2}
-C {lab_pin.sym} 900 -120 0 0 {name=l32 lab=n5}
-T {0.5 V drop keeps this sink under 1.5 V\nwith vcas2 this close to vcc} 960 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=R8 model=rppd w=1e-6 l=30.68e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 900 -180 0 0 {name=l25 lab=vcas2}
+C {lab_pin.sym} 900 -120 0 0 {name=l26 lab=n5}
+T {0.8 V drop keeps this sink under 1.5 V\nwith vcas2 this close to vcc} 960 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M1 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -270 0 1 {name=l33 lab=pd}
-C {lab_pin.sym} 280 -300 0 0 {name=l34 lab=pd}
-C {lab_pin.sym} 320 -330 0 1 {name=l35 lab=vcc}
-C {lab_pin.sym} 320 -300 0 1 {name=l36 lab=vcc}
-T {diode at 100 uA, wide for a low Vsg\n(under 1.0 V at ss and -40 C)} 360 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -270 0 1 {name=l27 lab=pd}
+C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=pd}
+C {lab_pin.sym} 320 -330 0 1 {name=l29 lab=vcc}
+C {lab_pin.sym} 320 -300 0 1 {name=l30 lab=vcc}
+T {diode at the Widlar current, wide for a low\nVsg (under 1.0 V at ss and -40 C)} 360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M2 model=sg13_hv_pmos w=290u l=0.5u ng=29 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 1 {name=l37 lab=n1}
-C {lab_pin.sym} 1180 -300 0 0 {name=l38 lab=pd}
-C {lab_pin.sym} 1220 -330 0 1 {name=l39 lab=vcc}
-C {lab_pin.sym} 1220 -300 0 1 {name=l40 lab=vcc}
+C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=n1}
+C {lab_pin.sym} 1180 -300 0 0 {name=l32 lab=pd}
+C {lab_pin.sym} 1220 -330 0 1 {name=l33 lab=vcc}
+C {lab_pin.sym} 1220 -300 0 1 {name=l34 lab=vcc}
 T {7.25 x M1: stage-1 replica current\nIc1/4 at equal current density} 1260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M3 model=sg13_hv_pmos w=280u l=0.5u ng=28 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 -270 0 1 {name=l41 lab=n3}
-C {lab_pin.sym} 1480 -300 0 0 {name=l42 lab=pd}
-C {lab_pin.sym} 1520 -330 0 1 {name=l43 lab=vcc}
-C {lab_pin.sym} 1520 -300 0 1 {name=l44 lab=vcc}
+C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=n3}
+C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd}
+C {lab_pin.sym} 1520 -330 0 1 {name=l37 lab=vcc}
+C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=vcc}
 T {7.00 x M1: stage-2 replica current Ic3/8} 1560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M4 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 -270 0 1 {name=l45 lab=vbdet}
-C {lab_pin.sym} 1780 -300 0 0 {name=l46 lab=pd}
-C {lab_pin.sym} 1820 -330 0 1 {name=l47 lab=vcc}
-C {lab_pin.sym} 1820 -300 0 1 {name=l48 lab=vcc}
+C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=vbdet}
+C {lab_pin.sym} 1780 -300 0 0 {name=l40 lab=pd}
+C {lab_pin.sym} 1820 -330 0 1 {name=l41 lab=vcc}
+C {lab_pin.sym} 1820 -300 0 1 {name=l42 lab=vcc}
 T {1 x M1: 100 uA detector bias} 1860 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 1 {name=l49 lab=n1}
-C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=nb1}
-C {lab_pin.sym} 1220 30 0 1 {name=l51 lab=gnd_dc}
-C {lab_pin.sym} 1220 0 0 1 {name=l52 lab=sub}
+C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=n1}
+C {lab_pin.sym} 1180 0 0 0 {name=l44 lab=nb1}
+C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=gnd_dc}
+C {lab_pin.sym} 1220 0 0 1 {name=l46 lab=sub}
 T {stage-1 replica, one emitter of Q1} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=R9 model=rppd w=1e-6 l=26.81e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 1100 -180 0 0 {name=l53 lab=n1}
-C {lab_pin.sym} 1100 -120 0 0 {name=l54 lab=nb1}
+C {lab_pin.sym} 1100 -180 0 0 {name=l47 lab=n1}
+C {lab_pin.sym} 1100 -120 0 0 {name=l48 lab=nb1}
 T {7 x R10: Q1 and its sense device draw\n7 times the replica base current} 1160 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 150 0 0 {name=R10 model=rppd w=1e-6 l=3.60e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 1300 120 0 0 {name=l55 lab=n1}
-C {lab_pin.sym} 1300 180 0 0 {name=l56 lab=vb1}
+C {lab_pin.sym} 1300 120 0 0 {name=l49 lab=n1}
+C {lab_pin.sym} 1300 180 0 0 {name=l50 lab=vb1}
 T {1000 ohm ballast to vb1, keeps the\nmirror off the RF path} 1360 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=n3}
-C {lab_pin.sym} 1480 0 0 0 {name=l58 lab=nb3}
-C {lab_pin.sym} 1520 30 0 1 {name=l59 lab=gnd_dc}
-C {lab_pin.sym} 1520 0 0 1 {name=l60 lab=sub}
+C {lab_pin.sym} 1520 -30 0 1 {name=l51 lab=n3}
+C {lab_pin.sym} 1480 0 0 0 {name=l52 lab=nb3}
+C {lab_pin.sym} 1520 30 0 1 {name=l53 lab=gnd_dc}
+C {lab_pin.sym} 1520 0 0 1 {name=l54 lab=sub}
 T {stage-2 replica, one emitter of Q3} 1560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -150 0 0 {name=R11 model=rppd w=1e-6 l=24.88e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 1400 -180 0 0 {name=l61 lab=n3}
-C {lab_pin.sym} 1400 -120 0 0 {name=l62 lab=nb3}
+C {lab_pin.sym} 1400 -180 0 0 {name=l55 lab=n3}
+C {lab_pin.sym} 1400 -120 0 0 {name=l56 lab=nb3}
 T {13 x R12, as R9 for Q3 and its sense device} 1460 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 150 0 0 {name=R12 model=rppd w=1e-6 l=1.66e-6 m=1 b=0 body=sub spiceprefix=X}
-C {lab_pin.sym} 1600 120 0 0 {name=l63 lab=n3}
-C {lab_pin.sym} 1600 180 0 0 {name=l64 lab=vb3}
+C {lab_pin.sym} 1600 120 0 0 {name=l57 lab=n3}
+C {lab_pin.sym} 1600 180 0 0 {name=l58 lab=vb3}
 T {500 ohm ballast to vb3} 1660 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -30 0 1 {name=l65 lab=vbdet}
-C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=vbdet}
-C {lab_pin.sym} 1820 30 0 1 {name=l67 lab=gnd_dc}
-C {lab_pin.sym} 1820 0 0 1 {name=l68 lab=sub}
+C {lab_pin.sym} 1820 -30 0 1 {name=l59 lab=vbdet}
+C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=vbdet}
+C {lab_pin.sym} 1820 30 0 1 {name=l61 lab=gnd_dc}
+C {lab_pin.sym} 1820 0 0 1 {name=l62 lab=sub}
 T {detector bias diode, one emitter like Qd} 1860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l69 lab=iref}
-C {lab_pin.sym} 0 430 0 0 {name=l70 lab=gnd_dc}
+C {lab_pin.sym} 0 370 0 0 {name=l63 lab=iref}
+C {lab_pin.sym} 0 430 0 0 {name=l64 lab=gnd_dc}
 T {iref line} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l71 lab=vb1}
-C {lab_pin.sym} 200 430 0 0 {name=l72 lab=gnd_dc}
+C {lab_pin.sym} 200 370 0 0 {name=l65 lab=vb1}
+C {lab_pin.sym} 200 430 0 0 {name=l66 lab=gnd_dc}
 T {vb1 line to the L_in pin} 260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l73 lab=vb3}
-C {lab_pin.sym} 400 430 0 0 {name=l74 lab=gnd_dc}
+C {lab_pin.sym} 400 370 0 0 {name=l67 lab=vb3}
+C {lab_pin.sym} 400 430 0 0 {name=l68 lab=gnd_dc}
 T {vb3 line to the secondary pin} 460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l75 lab=vcas1}
-C {lab_pin.sym} 600 430 0 0 {name=l76 lab=gnd_dc}
+C {lab_pin.sym} 600 370 0 0 {name=l69 lab=vcas1}
+C {lab_pin.sym} 600 430 0 0 {name=l70 lab=gnd_dc}
 T {vcas1 line} 660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l77 lab=vcas2}
-C {lab_pin.sym} 800 430 0 0 {name=l78 lab=gnd_dc}
+C {lab_pin.sym} 800 370 0 0 {name=l71 lab=vcas2}
+C {lab_pin.sym} 800 430 0 0 {name=l72 lab=gnd_dc}
 T {vcas2 line} 860 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l79 lab=vbdet}
-C {lab_pin.sym} 1000 430 0 0 {name=l80 lab=gnd_dc}
+C {lab_pin.sym} 1000 370 0 0 {name=l73 lab=vbdet}
+C {lab_pin.sym} 1000 430 0 0 {name=l74 lab=gnd_dc}
 T {vbdet line to the detector} 1060 380 0 0 0.2 0.2 {}
-T {bias: degenerated npn mirror, pmos mirror, ballasted replicas} -200 -700 0 0 0.3 0.3 {}
+T {bias: Widlar npn mirror, pmos mirror, ballasted replicas} -200 -700 0 0 0.3 0.3 {}

@@ -12,10 +12,10 @@ C {iopin.sym} -200 -520 0 0 {name=p4 lab=vcc_s1}
 C {iopin.sym} -200 -500 0 0 {name=p5 lab=sense1}
 C {iopin.sym} -200 -480 0 0 {name=p6 lab=gnd_s1}
 C {iopin.sym} -200 -460 0 0 {name=p7 lab=sub}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.73e-6 l=6.73e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=7.00e-6 l=7.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rf_in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b1}
-T {series half of the input match;\n6.7 x 6.7 um, about 69 fF} 60 -20 0 0 0.2 0.2 {}
+T {series half of the input match;\n7.0 x 7.0 um, about 75 fF} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 220 70 0 1 {name=l3 lab=e2}
 C {lab_pin.sym} 180 100 0 0 {name=l4 lab=b1}
@@ -34,10 +34,10 @@ C {lab_pin.sym} 180 -100 0 0 {name=l12 lab=vcas1}
 C {lab_pin.sym} 220 -70 0 1 {name=l13 lab=e2}
 C {lab_pin.sym} 220 -100 0 1 {name=l14 lab=sub}
 T {cascode, same size as Q1} 260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R1 model=rppd w=2e-6 l=1.77e-6 m=1 b=0 body=sub spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R1 model=rppd w=6e-6 l=5.21e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l15 lab=c1}
 C {lab_pin.sym} 500 -70 0 0 {name=l16 lab=vcc_s1}
-T {265 ohm across the primary:\nsets the loaded Q for ripple and K} 560 -120 0 0 0.2 0.2 {}
+T {237 ohm across the primary:\nsets the loaded Q for ripple and K} 560 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 700 70 0 0 {name=l17 lab=b1}
 C {lab_pin.sym} 700 130 0 0 {name=l18 lab=gnd_s1}

@@ -7,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
-L 4 -80 -30 -100 -30 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=b3 dir=inout}
-T {b3} -75 -36 0 0 0.15 0.15 {}
-L 4 -80 -10 -100 -10 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vcas2 dir=inout}
-T {vcas2} -75 -16 0 0 0.15 0.15 {}
-L 4 -80 10 -100 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=c2 dir=inout}
-T {c2} -75 4 0 0 0.15 0.15 {}
-L 4 -80 30 -100 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vcc_s2 dir=inout}
-T {vcc_s2} -75 24 0 0 0.15 0.15 {}
-L 4 80 -30 100 -30 {}
-B 5 97.5 -32.5 102.5 -27.5 {name=out dir=inout}
-T {out} 75 -36 0 1 0.15 0.15 {}
-L 4 80 -10 100 -10 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=sense2 dir=inout}
-T {sense2} 75 -16 0 1 0.15 0.15 {}
-L 4 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=gnd_s2 dir=inout}
-T {gnd_s2} 75 4 0 1 0.15 0.15 {}
-L 4 80 30 100 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=sub dir=inout}
-T {sub} 75 24 0 1 0.15 0.15 {}
-T {@symname} 0 -70 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+L 4 -80 -40 -100 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=b3 dir=inout}
+T {b3} -75 -46 0 0 0.15 0.15 {}
+L 4 -80 -20 -100 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vcas2 dir=inout}
+T {vcas2} -75 -26 0 0 0.15 0.15 {}
+L 4 -80 0 -100 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=c2 dir=inout}
+T {c2} -75 -6 0 0 0.15 0.15 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcc_s2 dir=inout}
+T {vcc_s2} -75 14 0 0 0.15 0.15 {}
+L 4 -80 40 -100 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vfeed2 dir=inout}
+T {vfeed2} -75 34 0 0 0.15 0.15 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=out dir=inout}
+T {out} 75 -46 0 1 0.15 0.15 {}
+L 4 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=sense2 dir=inout}
+T {sense2} 75 -26 0 1 0.15 0.15 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=gnd_s2 dir=inout}
+T {gnd_s2} 75 -6 0 1 0.15 0.15 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=sub dir=inout}
+T {sub} 75 14 0 1 0.15 0.15 {}
+T {@symname} 0 -80 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
