@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test pytest signoff clean testpath
+.PHONY: all netlist test pytest signoff clean testpath datasheet
 
 all: netlist
 
@@ -36,3 +36,8 @@ clean:
 # block testbench of the detector and mux at typical, outside the sign-off
 testpath: netlist
 	benches/blocks/run.sh testpath
+
+# README results table and the S-parameter plot, from the last full sign-off run
+datasheet:
+	python3 tools/results_table.py build/signoff/prism_tap/spec/values.csv signoff/prism_tap.toml README.md
+	python3 tools/plot_sparams.py build/signoff/prism_tap/spec/sp doc/sparams.png "signoff run, sp bench"

@@ -40,5 +40,8 @@ meas sp k_min min rollett from=1e9 to=120e9
 meas sp delta_max max delta from=1e9 to=120e9
 let ripple_db = s21_band_max - s21_band_min
 print ripple_db
+
+* curves for the datasheet plot
+wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

@@ -19,6 +19,19 @@ Fix. Each stage tap now has its own 10 pH strap to the pad ground (``xg_s1`` and
 ``prism_tap.spice``), as the emitter vias of each stage would in the layout. The taps are still
 separate nets joined only through return reactances.
 
+Noise figure over the limit at slow_hot
+---------------------------------------
+
+Cause. The networks were first sized for gain, match, ripple and K at tt, slow_hot and
+fast_cold. That point gave 6.2 dB at tt but 8.9 dB at slow_hot (``noise`` at each corner). A
+lossless L_in took only 0.7 dB off, so the loss was mostly in the noise mismatch of Q1, which
+the power match alone does not see.
+
+Fix. The search that sizes the networks (C_in, L_in, the interstage windings and k, L_c2,
+C_out, L_out and the two damping resistors; a Nelder-Mead search over the ``sp`` and ``noise``
+decks at tt, slow_hot and fast_cold, run by hand and not kept in the project) now also holds the
+noise figure at slow_hot under 6 dB. It gives 5.85 dB at slow_hot with S11 still under -10 dB.
+
 Supply power close to the 40 mW limit
 -------------------------------------
 
@@ -27,17 +40,29 @@ bias replicas each carried 1.1 mA, and the whole amplifier drew 19.8 mA, 39.6 mW
 at tt).
 
 Fix. Q1 and Q2 have 6 emitters and Q3 and Q4 have 12, so every sense and replica unit carries
-0.75 mA. The stage currents were trimmed to 4.5 and 9 mA by the pmos mirror widths.
+0.75 mA. The stage currents were trimmed to 4.6 and 9.0 mA by the Widlar resistor and the pmos
+mirror widths, and the supply power is 34.5 mW at tt (``op`` at tt). The plan's 31 mW assumed
+1 mA for the whole bias, where the equal-density replicas alone take 1.5 mA.
 
-Top cascode over 1.5 V under the -22 dBm tone
----------------------------------------------
+Cascodes over 1.5 V under the -22 dBm tone
+------------------------------------------
 
-Cause. The first output network presented about 600 ohm at c2 (the voltage at c2 was 3.4 times
-that at rf_out at 60 GHz), and Q4 swung to 1.90 V under a -22 dBm tone at tt (``op`` at tt).
+The ``vce`` row includes a -22 dBm tone at the input, and at fast_cold (28 dB of gain) that
+tone drives the output stage into compression. Each attempt below is a run of ``op`` at
+fast_cold unless it says otherwise.
 
-Fix. vcas2 moved from vcc - 0.12 V to vcc - 50 mV, so Q4 holds one Vbe of DC. The output
-network was resized with the voltage ratio from c2 to rf_out held under 1.15 across the band,
-a load line near 66 ohm.
+1. The first output network presented about 600 ohm at c2 (the voltage at c2 was 3.4 times
+   that at rf_out at 60 GHz), and Q4 swung to 1.90 V even at tt. vcas2 moved from vcc - 0.12 V
+   to vcc - 50 mV, so Q4 holds one Vbe of DC, and the networks were resized with the c2 to
+   rf_out voltage ratio held under 1.05 across the band. Q4 still reached 1.93 V at fast_cold.
+2. The waveforms showed vcas2 bouncing by 0.2 V with Q4's base current spikes and the
+   interstage driving b3 by 0.3 V. Three decaps on vcas2 and a Widlar output in the bias mirror,
+   whose current rises with temperature, brought Q4 to 1.80 V.
+3. Stage 2 now feeds its supply tap through its own 16 ohm rppd, which drops 0.15 V, so Q4 sits
+   near 0.8 V of DC and keeps 0.7 V of swing. vcas1 moved to vcc - 0.15 V for the same reason
+   on Q2, and the vcas sinks got 0.7 V and 0.8 V of series drop. The largest Vce is now
+   1.47 V (Q2) at fast_cold and 1.27 V at tt. The margin is small, and the output P1dB at
+   fast_cold is left to the model (pending).
 
 Detector reads u low against the base amplitude
 -----------------------------------------------

@@ -46,8 +46,9 @@ is not built yet is on the pending list of the sign-off (``signoff/pending``) an
    * - R6
      - The RF swing lifts the top cascode over 1.5 V at fast_cold.
      - high
-     - The cascode bases follow vcc. vcas2 sits 50 mV below vcc, so Q4 holds one Vbe and keeps
-       about 0.5 V of swing. The output network holds the load line at c2 near 50 ohm.
+     - The cascode bases follow vcc (vcas1 at vcc - 0.15 V, vcas2 at vcc - 50 mV). Stage 2 feeds
+       its supply tap through 16 ohm, so Q4 sits near 0.8 V, and the output network holds the
+       load line at c2 near 50 ohm. The largest Vce is 1.47 V at fast_cold.
      - ``op``: ``vce_max_v`` with a -22 dBm tone, every corner
    * - R7
      - Stagger tuning set at tt alone gives 3.1 dB ripple under a common 6% shift.
@@ -79,8 +80,9 @@ is not built yet is on the pending list of the sign-off (``signoff/pending``) an
      - At fast_cold the output stage cannot deliver the power for -22 dBm input P1dB within
        1.5 V of Vce.
      - high
-     - vcas2 moved to 50 mV below vcc and the load line at c2 held near 50 ohm, so Q4 has about
-       0.5 V of swing under 1.5 V. Whether P1dB reaches -22 dBm needs the model.
+     - The stage-2 feed resistor, vcas2 at vcc - 50 mV and a load line near 50 ohm give Q4 about
+       0.7 V of swing under 1.5 V, and the Widlar bias current rises with temperature, which
+       narrows the gain spread. Whether P1dB reaches -22 dBm needs the model.
      - ``op`` (Vce under the tone); ``p1db`` pending with the model
    * - S3
      - K and delta can pass while an inner node oscillates, hidden behind the cascodes.

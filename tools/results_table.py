@@ -13,7 +13,7 @@ END = "<!-- end of results -->"
 
 def limits(config):
     rows = {}
-    for path in (config, config.parent / "prism_tap.limits.toml"):
+    for path in (config.parent / "prism_tap.limits.toml", config):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             rows[spec["name"]] = spec
     return rows

@@ -24,7 +24,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=e2}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=sub}
-T {Widlar output: 8 emitters, so its current\nrises with temperature (84 uA at -40 C,\n112 uA at 85 C) and gm holds better} 360 -20 0 0 0.2 0.2 {}
+T {Widlar output of 8 emitters: its current\nrises with temperature, so the stage gm\nfalls less when hot and rises less when cold} 360 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R2 model=rppd w=1e-6 l=2.01e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l9 lab=e2}
 C {lab_pin.sym} 300 180 0 0 {name=l10 lab=gnd_dc}
@@ -68,13 +68,13 @@ C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=n1}
 C {lab_pin.sym} 1180 -300 0 0 {name=l32 lab=pd}
 C {lab_pin.sym} 1220 -330 0 1 {name=l33 lab=vcc}
 C {lab_pin.sym} 1220 -300 0 1 {name=l34 lab=vcc}
-T {7.25 x M1: stage-1 replica current\nIc1/4 at equal current density} 1260 -320 0 0 0.2 0.2 {}
+T {7.25 x M1: stage-1 replica current\nIc1/6 at equal current density} 1260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M3 model=sg13_hv_pmos w=280u l=0.5u ng=28 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=n3}
 C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 1520 -330 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=vcc}
-T {7.00 x M1: stage-2 replica current Ic3/8} 1560 -320 0 0 0.2 0.2 {}
+T {7.00 x M1: stage-2 replica current Ic3/12} 1560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M4 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=vbdet}
 C {lab_pin.sym} 1780 -300 0 0 {name=l40 lab=pd}
