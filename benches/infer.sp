@@ -1,14 +1,5 @@
 prism-tap infer: gain inferred from the test pin at -35 dBm, against S21 at 60 GHz
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
-
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
+.include benches/supplies.inc
 
 * dm is selected from the operating point, so it reads at once; det follows after a
 * break-before-make gap and has the rest of the 15 ns to settle through the test pin

@@ -1,16 +1,8 @@
 prism-tap kick: ringing after a kick on every port with the RF off
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
+.include benches/supplies.inc
 
-* supply through its pad and wire, with a 5 mA, 4 ps current kick at 50 ps
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
+* 5 mA, 4 ps current kick on the supply at 50 ps
 ikick_vcc vcc 0 pulse(0 5m 50p 1p 1p 2p 1)
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
 ikick_ref sup iref pulse(0 20u 50p 1p 1p 2p 1)
 
 ven en 0 0

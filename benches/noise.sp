@@ -1,14 +1,6 @@
 prism-tap noise: noise figure at 60 GHz, 50 ohm source at 290 K
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
+.include benches/supplies.inc
 
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
 ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k

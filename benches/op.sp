@@ -1,14 +1,5 @@
 prism-tap op: supply power and the largest HBT collector-emitter voltage, idle and under a -22 dBm tone
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
-
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
+.include benches/supplies.inc
 
 * enables stand for tap_ctrl's registered outputs at vdd_dig, through 1 kohm
 ves es 0 0

@@ -1,15 +1,5 @@
 prism-tap sp: S-parameters from 1 to 120 GHz through 50 ohm ports
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
-
-* supplies through their pad and wire resistance
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
+.include benches/supplies.inc
 
 * test path off, enables low through 1 kohm, test pin on a high-impedance meter
 ven en 0 0

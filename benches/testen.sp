@@ -1,14 +1,5 @@
 prism-tap testen: S21 at 60 GHz with the test path idle and with det selected
-.include spice/ind4t.spice
-.include spice/xfmr4t.spice
-.include spice/prism_tap.spice
-
-vsup sup 0 {vdd}
-rsup sup vcc 0.2
-vdig dig 0 {vdd_dig}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
+.include benches/supplies.inc
 
 * static enables at vdd_dig through 1 kohm, as tap_ctrl's registered outputs
 ves es 0 0
