@@ -15,9 +15,9 @@ ctest test 0 100f
 rforce test force 1g
 vforce force 0 1.0
 
-* 60 GHz tone of -22 dBm available power, on after 0.2 ns
+* 60 GHz tone of -22 dBm available power, on after 0.1 ns
 .param tone_v = {sqrt(8*50*10**(-2.2-3))}
-vrf src 0 dc 0 sin(0 {tone_v} 60e9 0.2n)
+vrf src 0 dc 0 sin(0 {tone_v} 60e9 0.1n)
 rsrc src rf_in 50
 xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
 rload rf_out 0 50
@@ -49,7 +49,7 @@ foreach sel 3 1 2 0
   if $sel = 2
     alter vem dc=$vdig_s
   end
-  tran 0.2p 1.2n 0 0.2p
+  tran 0.4p 0.6n 0 0.4p
 
   * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q7, then Qd and Qdm
   let vq = 0
@@ -90,9 +90,9 @@ foreach sel 3 1 2 0
 
   * sense reading against (Ic1 + Ic3)/100, the stage currents taken in their supply straps
   if $sel = 0
-    meas tran isense avg i(vforce) from=0.05n to=0.2n
-    meas tran istage1 avg i(l.xdut.xv_s1.l1) from=0.05n to=0.2n
-    meas tran istage2 avg i(l.xdut.xv_s2.l1) from=0.05n to=0.2n
+    meas tran isense avg i(vforce) from=0.02n to=0.1n
+    meas tran istage1 avg i(l.xdut.xv_s1.l1) from=0.02n to=0.1n
+    meas tran istage2 avg i(l.xdut.xv_s2.l1) from=0.02n to=0.1n
     let sense_ua = isense*1e6
     let stage1_ma = istage1*1e3
     let stage2_ma = istage2*1e3
@@ -100,8 +100,8 @@ foreach sel 3 1 2 0
     print sense_ua stage1_ma stage2_ma sense_error_pct
   end
   if $sel = 3
-    meas tran isup avg i(vsup) from=0.05n to=0.2n
-    meas tran idig avg i(vdig) from=0.05n to=0.2n
+    meas tran isup avg i(vsup) from=0.02n to=0.1n
+    meas tran idig avg i(vdig) from=0.02n to=0.1n
     let power_mw = -(isup*$vdd_s + idig*$vdig_s)*1000
     print power_mw
   end

@@ -91,3 +91,42 @@ about 40 mV at -35 dBm.
 Fix. ``infer`` selects dm from the operating point, where it is already settled, reads it at
 0.9 to 1.4 ns, then selects det after a break-before-make gap and reads it at 14.4 to 14.9 ns,
 more than six time constants later. The RF-off run reads the same way.
+
+CPU time of the benches
+-----------------------
+
+User CPU seconds of one ngspice run of each bench deck, as the sign-off wrote it, rerun alone
+with ``/usr/bin/time`` on this machine (8 cores, one thread a run). ``op`` was then shortened
+from four 1.2 ns transients at 0.2 ps to four 0.6 ns transients at 0.4 ps, which left its
+largest Vce at fast_cold unchanged (1.470 V) and took it from 45 s to 30 s (``signoff sim ...
+op --corner fast_cold``). The whole sign-off run took 25 CPU minutes and 4 minutes of wall time
+in CI, most of it in the 16 ``infer`` runs (one at each corner and 12 mismatch samples at
+tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt (s)
+     - slow_hot (s)
+   * - sp
+     - 0.4
+     - 0.9
+   * - noise
+     - (not run at tt)
+     - 0.7
+   * - op (before shortening)
+     - 45.7
+     - 41.7
+   * - infer
+     - 76.6
+     - 79.0
+   * - testen
+     - 0.7
+     - 1.6
+   * - kick
+     - 3.9
+     - 4.2
+   * - passives
+     - 0.3
+     - 0.3
