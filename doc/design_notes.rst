@@ -3,7 +3,10 @@ Design notes
 
 Each entry is a failure met while building the first schematic, with its cause and its fix.
 Figures name the run that made them. Every figure here is from the schematic (transistors with
-junction areas and estimated wire loads, passives as models); nothing is drawn yet.
+junction areas and estimated wire loads, passives as models); nothing is drawn yet. The MOS
+junction areas are the kit's own: its sg13_lv and sg13_hv subcircuits compute as, ad, ps and pd
+from w and ng when as is left at zero, so the schematics leave them out. Long nets carry the
+kit's cparasitic wire loads.
 
 Shared ground return made the two stages oscillate near 40 GHz
 --------------------------------------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who saw only the specification
-and the plan and worked concrete cases by hand. The first review found R1 to R9, the second
-found S1 to S4. Each row names the fix and the run that now covers the case. A case whose part
+The plan was reviewed twice before design work. The first review found R1 to R9 and the second
+found S1 to S4, both by working cases by hand from the plan and the specification, with nothing
+simulated. Each row names the fix and the run that now covers the case. A case whose part
 is not built yet is on the pending list of the sign-off (``signoff/pending``) and says so here.
 
 .. list-table::

@@ -76,6 +76,13 @@ From `signoff run signoff/prism_tap.toml`. Each cell is the worst value at that 
 | ring | at most -40 | dB | -92.01 | -87.56 | -91.18 | -95.94 | schematic |
 <!-- end of results -->
 
+## Not built yet
+
+The Python model (gain, match, noise, compression and detector transfer), the test-mode logic
+tap_ctrl, the drawn and extracted tap_core and the four planted faults are not built yet. Until
+tap_ctrl exists, prism_tap takes the three enables en_sense, en_det and en_dm as pins in place
+of clk, rst_n, test_en and sel. Each open item stands in `signoff/pending` with its reason.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3.11 and
