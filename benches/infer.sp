@@ -20,7 +20,7 @@ rsrc src rf_in 50
 xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
 rload rf_out 0 50
 
-* die temperature as a node voltage, for the tester's record
+* die temperature and input power as node voltages, for the tester's record
 btemp tdie 0 v=temper
 rtemp tdie 0 1meg
 vpin pin 0 {pin_dbm}
