@@ -58,7 +58,7 @@ From `signoff run signoff/prism_tap.toml`. Each cell is the worst value at that 
 | nf | at most 7 | dB |  | 5.851 |  |  | schematic |
 | infer | at most 1.5 | dB | 0.0965 | 0.2746 | 0.068 | 0.2515 | schematic |
 | power | at most 40 | mW | 34.48 |  |  |  | schematic |
-| vce | at most 1.5 | V | 1.269 | 1.188 | 1.298 | 1.471 | schematic |
+| vce | at most 1.5 | V | 1.265 | 1.188 | 1.296 | 1.47 | schematic |
 | k | at least 1 |  | 3.098 | 5.14 | 3.507 | 1.436 | schematic |
 | delta | at most 1 |  | 0.9965 | 0.9956 | 0.9957 | 0.9972 | schematic |
 | function_tt | at least 12 | dB | 21.19 |  |  |  | schematic |
