@@ -14,7 +14,8 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
+# a parent's netlist holds its children, so every schematic and symbol is a prerequisite
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/xschem
 	@mkdir -p $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
