@@ -102,8 +102,8 @@ User CPU seconds of one ngspice run of each bench deck, as the sign-off wrote it
 with ``/usr/bin/time`` on this machine (8 cores, one thread a run). ``op`` was then shortened
 from four 1.2 ns transients at 0.2 ps to four 0.6 ns transients at 0.4 ps, which left its
 largest Vce at fast_cold unchanged (1.470 V) and took it from 45 s to 30 s (``signoff sim ...
-op --corner fast_cold``). The whole sign-off run took 25 CPU minutes and 4 minutes of wall time
-in CI, most of it in the 16 ``infer`` runs (one at each corner and 12 mismatch samples at
+op --corner fast_cold``). The whole sign-off run took 21 to 25 CPU minutes and 3 to 4 minutes of wall
+time in CI, most of it in the 16 ``infer`` runs (one at each corner and 12 mismatch samples at
 tt).
 
 .. list-table::

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+from results_table import CORNERS
 
 
 def load(path):
