@@ -47,8 +47,10 @@ xd_vcc2 vcc_s2 gnd_s2 tap_decap
 xd_vcc vcc gnd_dc tap_decap
 .ends prism_tap
 
-* metal strap between two taps: inductance with the loss of a Q of 10 at 60 GHz
+* metal strap between two taps: a Q of 10 at 60 GHz from the shunt loss, and the DC
+* resistance of wide top metal (about 20 mohm for 15 pH), so the mirrors see no false drop
 .subckt metal_strap a b l=15p
 l1 a m {l}
-r1 m b {2*3.14159265*60e9*l/10}
+rloss a m {10*2*3.14159265*60e9*l}
+rdc m b {l*1.3e9}
 .ends metal_strap

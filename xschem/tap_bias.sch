@@ -63,48 +63,65 @@ C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=pd}
 C {lab_pin.sym} 320 -330 0 1 {name=l29 lab=vcc}
 C {lab_pin.sym} 320 -300 0 1 {name=l30 lab=vcc}
 T {diode at the Widlar current, wide for a low\nVsg (under 1.0 V at ss and -40 C)} 360 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M2 model=sg13_hv_pmos w=290u l=0.5u ng=29 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M2 model=sg13_hv_pmos w=600u l=0.5u ng=60 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=n1}
 C {lab_pin.sym} 1180 -300 0 0 {name=l32 lab=pd}
 C {lab_pin.sym} 1220 -330 0 1 {name=l33 lab=vcc}
 C {lab_pin.sym} 1220 -300 0 1 {name=l34 lab=vcc}
-T {7.25 x M1: stage-1 replica current\nIc1/6 at equal current density} 1260 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M3 model=sg13_hv_pmos w=280u l=0.5u ng=28 m=1 spiceprefix=X}
+T {15 x M1: stage-1 replica current\nIc1/3 at equal current density} 1260 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M3 model=sg13_hv_pmos w=600u l=0.5u ng=60 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=n3}
 C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd}
 C {lab_pin.sym} 1520 -330 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=vcc}
-T {7.00 x M1: stage-2 replica current Ic3/12} 1560 -320 0 0 0.2 0.2 {}
+T {15 x M1: stage-2 replica current Ic3/6;\nthe replicas differ in base-current share} 1560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M4 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=vbdet}
 C {lab_pin.sym} 1780 -300 0 0 {name=l40 lab=pd}
 C {lab_pin.sym} 1820 -330 0 1 {name=l41 lab=vcc}
 C {lab_pin.sym} 1820 -300 0 1 {name=l42 lab=vcc}
 T {1 x M1: 100 uA detector bias} 1860 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=n1}
 C {lab_pin.sym} 1180 0 0 0 {name=l44 lab=nb1}
 C {lab_pin.sym} 1220 30 0 1 {name=l45 lab=gnd_dc}
 C {lab_pin.sym} 1220 0 0 1 {name=l46 lab=sub}
-T {stage-1 replica, one emitter of Q1} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=R9 model=rppd w=1e-6 l=26.81e-6 m=1 b=0 body=sub spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1350 0 0 0 {name=Q5b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1370 -30 0 1 {name=l143 lab=n1}
+C {lab_pin.sym} 1330 0 0 0 {name=l144 lab=nb1}
+C {lab_pin.sym} 1370 30 0 1 {name=l145 lab=gnd_dc}
+C {lab_pin.sym} 1370 0 0 1 {name=l146 lab=sub}
+T {stage-1 replica, two units of Q1} 1260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=R9 model=rppd w=1e-6 l=13.19e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 1100 -180 0 0 {name=l47 lab=n1}
 C {lab_pin.sym} 1100 -120 0 0 {name=l48 lab=nb1}
-T {7 x R10: Q1 and its sense device draw\n7 times the replica base current} 1160 -170 0 0 0.2 0.2 {}
+T {3.5 x R10: Q1 and its sense device draw\n3.5 times the replica base current} 1160 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 150 0 0 {name=R10 model=rppd w=1e-6 l=3.60e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 1300 120 0 0 {name=l49 lab=n1}
 C {lab_pin.sym} 1300 180 0 0 {name=l50 lab=vb1}
 T {1000 ohm ballast to vb1, keeps the\nmirror off the RF path} 1360 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 -30 0 1 {name=l51 lab=n3}
 C {lab_pin.sym} 1480 0 0 0 {name=l52 lab=nb3}
-C {lab_pin.sym} 1520 30 0 1 {name=l53 lab=gnd_dc}
+C {lab_pin.sym} 1520 30 0 1 {name=l53 lab=e6a}
 C {lab_pin.sym} 1520 0 0 1 {name=l54 lab=sub}
-T {stage-2 replica, one emitter of Q3} 1560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 -150 0 0 {name=R11 model=rppd w=1e-6 l=24.88e-6 m=1 b=0 body=sub spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 90 0 0 {name=Re6a model=rppd w=4e-6 l=1e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 1520 60 0 0 {name=l151 lab=e6a}
+C {lab_pin.sym} 1520 120 0 0 {name=l152 lab=gnd_dc}
+C {sg13g2_pr/npn13G2.sym} 1700 0 0 0 {name=Q6b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 -30 0 1 {name=l153 lab=n3}
+C {lab_pin.sym} 1680 0 0 0 {name=l154 lab=nb3}
+C {lab_pin.sym} 1720 30 0 1 {name=l155 lab=e6b}
+C {lab_pin.sym} 1720 0 0 1 {name=l156 lab=sub}
+C {sg13g2_pr/rppd.sym} 1720 90 0 0 {name=Re6b model=rppd w=4e-6 l=1e-6 m=1 b=0 body=sub spiceprefix=X}
+C {lab_pin.sym} 1720 60 0 0 {name=l157 lab=e6b}
+C {lab_pin.sym} 1720 120 0 0 {name=l158 lab=gnd_dc}
+T {stage-2 replica, two units of Q3,
+each with its emitter resistor} 1560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -150 0 0 {name=R11 model=rppd w=1e-6 l=12.28e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 1400 -180 0 0 {name=l55 lab=n3}
 C {lab_pin.sym} 1400 -120 0 0 {name=l56 lab=nb3}
-T {13 x R12, as R9 for Q3 and its sense device} 1460 -170 0 0 0.2 0.2 {}
+T {6.5 x R12, as R9 for Q3 and its sense device} 1460 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 150 0 0 {name=R12 model=rppd w=1e-6 l=1.66e-6 m=1 b=0 body=sub spiceprefix=X}
 C {lab_pin.sym} 1600 120 0 0 {name=l57 lab=n3}
 C {lab_pin.sym} 1600 180 0 0 {name=l58 lab=vb3}
