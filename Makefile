@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test pytest signoff clean testpath datasheet
+.PHONY: all netlist test pytest signoff clean testpath datasheet size
 
 all: netlist
 
@@ -33,6 +33,10 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# network search over the corners; rewrites spice/network.inc and the stage cap and resistor sizes
+size: netlist
+	python3 tools/size_network.py
 
 # block testbench of the detector and mux at typical, outside the sign-off
 testpath: netlist

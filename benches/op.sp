@@ -53,17 +53,17 @@ foreach sel 3 1 2 0
 
   * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q7, then Qd and Qdm
   let vq = 0
-  let each = vecmax(v(xdut.xcore.x1.e2) - v(xdut.gnd_s1))
+  let each = vecmax(v(xdut.xcore.x1.e2) - v(xdut.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c1) - v(xdut.xcore.x1.e2))
+  let each = vecmax(v(xdut.c1_c) - v(xdut.xcore.x1.e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.sense1) - v(xdut.gnd_s1))
+  let each = vecmax(v(xdut.xcore.sense1) - v(xdut.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x2.e4) - v(xdut.gnd_s2))
+  let each = vecmax(v(xdut.xcore.x2.e4) - v(xdut.gnd_s2_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c2) - v(xdut.xcore.x2.e4))
+  let each = vecmax(v(xdut.c2_c) - v(xdut.xcore.x2.e4))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.sense2) - v(xdut.gnd_s2))
+  let each = vecmax(v(xdut.xcore.sense2) - v(xdut.gnd_s2_c))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(iref) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq

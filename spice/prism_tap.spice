@@ -3,17 +3,35 @@
 * The taps gnd_in, gnd_s1, gnd_s2, gnd_out and gnd_dc meet the pad ground gnd only
 * through those return inductances and the straps below.
 
-* inductor values, shared with the passives bench
-.param l_in_value=80.9p l_p_value=208.5p l_s_value=63.2p k_is_value=0.399 l_c2_value=29.1p l_out_value=32.1p
+* inductor values, shared with the passives bench, and the route inductances of tap_core
+.include spice/network.inc
+.include spice/routes.inc
 
 .subckt prism_tap rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test
 + lin={l_in_value} lp={l_p_value} ls={l_s_value} kx={k_is_value} lc2={l_c2_value} lout={l_out_value}
++ le1={l_e1_value}
 
-xcore rf_in b1 vb1 c1 vcc_s1 b3 vb3 vcas1 vcas2 c2 vcc_s2 vfeed2 o2 rf_out vcc vdd_dig iref
-+ en_sense en_det en_dm test gnd_s1 gnd_s2 gnd_dc sub tap_core
+xcore rf_in_c b1_c vb1 c1_c vcc_s1 b3_c vb3 vcas1_c vcas2_c c2_c vcc_s2 vfeed2 o2_c rf_out vcc
++ vdd_dig iref en_sense en_det en_dm test e1_c gnd_s2_c gnd_dc sub tap_core
+
+* routes inside tap_core from device terminal to pin, which extraction leaves out
+xr_rf_in rf_in rf_in_c metal_strap l={route_rf_in}
+xr_b1 b1 b1_c metal_strap l={route_b1}
+xr_e1 e1 e1_c metal_strap l={route_e1}
+xr_c1 c1 c1_c metal_strap l={route_c1}
+xr_b3 b3 b3_c metal_strap l={route_b3}
+xr_c2 c2 c2_c metal_strap l={route_c2}
+xr_out o2 o2_c metal_strap l={route_out}
+xr_gnd_s2 gnd_s2 gnd_s2_c metal_strap l={route_gnd_s2}
+xr_vcas1 vcas1 vcas1_c metal_strap l={route_vcas1}
+xr_vcas2 vcas2 vcas2_c metal_strap l={route_vcas2}
 
 * input match, shunt half
 xl_in b1 vb1 gnd_in gnd_s1 ind4t l={lin}
+
+* stage-1 emitter degeneration: the real part of the input and a gain that follows
+* the HBT corner less
+xl_e1 e1 gnd_s1 gnd_s1 gnd_s1 ind4t l={le1}
 
 * interstage, primary at c1, secondary at b3
 xx_is c1 vcc_s1 b3 vb3 gnd_s1 gnd_s2 xfmr4t lp={lp} ls={ls} k={kx}

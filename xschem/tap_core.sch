@@ -25,7 +25,7 @@ C {iopin.sym} -400 -260 0 0 {name=p17 lab=en_sense}
 C {iopin.sym} -400 -240 0 0 {name=p18 lab=en_det}
 C {iopin.sym} -400 -220 0 0 {name=p19 lab=en_dm}
 C {iopin.sym} -400 -200 0 0 {name=p20 lab=test}
-C {iopin.sym} -400 -180 0 0 {name=p21 lab=gnd_s1}
+C {iopin.sym} -400 -180 0 0 {name=p21 lab=e1}
 C {iopin.sym} -400 -160 0 0 {name=p22 lab=gnd_s2}
 C {iopin.sym} -400 -140 0 0 {name=p23 lab=gnd_dc}
 C {iopin.sym} -400 -120 0 0 {name=p24 lab=sub}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -100 10 0 0 {name=l3 lab=vcas1}
 C {lab_pin.sym} -100 30 0 0 {name=l4 lab=c1}
 C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=vcc_s1}
 C {lab_pin.sym} 100 -10 0 1 {name=l6 lab=sense1}
-C {lab_pin.sym} 100 10 0 1 {name=l7 lab=gnd_s1}
+C {lab_pin.sym} 100 10 0 1 {name=l7 lab=e1}
 C {lab_pin.sym} 100 30 0 1 {name=l8 lab=sub}
 C {tap_stage2.sym} 500 0 0 0 {name=x2}
 C {lab_pin.sym} 400 -40 0 0 {name=l9 lab=b3}

@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""Search for the passive network values of prism_tap over the corners (make size)."""
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = MODELS.parent / "osdi"
+NETWORK = ROOT / "spice/network.inc"
+WORK = ROOT / "build/size"
+
+# name, kind, lower and upper bound; "param" values live in spice/network.inc, "side" and
+# "length" values are cap_cmim sides and rppd lengths of one instance in a stage schematic
+PARAMETERS = [
+    ("l_in_value", "param", 40e-12, 160e-12),
+    ("l_p_value", "param", 60e-12, 300e-12),
+    ("l_s_value", "param", 30e-12, 200e-12),
+    ("k_is_value", "param", 0.30, 0.50),
+    ("l_c2_value", "param", 15e-12, 80e-12),
+    ("l_out_value", "param", 15e-12, 200e-12),
+    ("l_e1_value", "param", 2e-12, 60e-12),
+    ("tap_stage1.C1", "side", 4e-6, 14e-6),
+    ("tap_stage1.R1", "length", 1e-6, 40e-6),
+    ("tap_stage2.C1", "side", 6e-6, 20e-6),
+]
+
+# targets over the sign-off corners, with the margin the schematic keeps for extraction
+TARGETS = {
+    "s21_min_db": 16.3,       # slow_hot, the corner of least gain
+    "s21_max_db": 22.0,       # fast_cold, so the input P1dB stays above -22 dBm
+    "ripple_db": 2.0,
+    "s11_db": -10.5,
+    "k_min": 1.3,
+    "nf_db": 5.6,             # slow_hot
+    "c1_gain": 8.5,           # |v(c1)| over the source amplitude at fast_cold
+    "c2_ratio": 1.15,         # |v(c2)| over |v(rf_out)|, so Q4 sees nearly the 50 ohm load
+}
+
+SP_DECK = """prism-tap network search: S-parameters, then node gains at 60 GHz
+{header}
+{cells}
+.include {root}/spice/ind4t.spice
+.include {root}/spice/xfmr4t.spice
+{network}
+{prism_tap}
+vsup sup 0 {{vdd}}
+rsup sup vcc 0.2
+vdig dig 0 {{vdd_dig}}
+rdig dig vdd_dig 1
+iref sup iref 100u
+riref sup iref 10meg
+ven en 0 0
+ren1 en en_sense 1k
+ren2 en en_det 1k
+ren3 en en_dm 1k
+rtest test 0 1meg
+ctest test 0 100f
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+.control
+sp lin 120 1e9 120e9
+let s21db = db(S_2_1)
+let s11db = db(S_1_1)
+let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(S_1_1*S_2_2 - S_1_2*S_2_1)^2)/(2*mag(S_1_2*S_2_1))
+meas sp k_min min rollett from=1e9 to=120e9
+sp lin 15 57e9 64e9
+let s21db = db(S_2_1)
+let s11db = db(S_1_1)
+meas sp s21_60 find s21db at=60e9
+meas sp s21_hi max s21db from=57e9 to=64e9
+meas sp s21_lo min s21db from=57e9 to=64e9
+meas sp s11_max max s11db from=57e9 to=64e9
+* v1 is a port of 50 ohm driven with 1 V, so the node gains are over the source amplitude
+ac lin 1 60e9 60e9
+let c1_gain = mag(v(xdut.c1))
+let c2_ratio = mag(v(xdut.c2))/mag(v(rf_out))
+print c1_gain c2_ratio
+.endc
+.end
+"""
+
+NOISE_DECK = """prism-tap network search: noise figure at 60 GHz
+{header}
+{cells}
+.include {root}/spice/ind4t.spice
+.include {root}/spice/xfmr4t.spice
+{network}
+{prism_tap}
+vsup sup 0 {{vdd}}
+rsup sup vcc 0.2
+vdig dig 0 {{vdd_dig}}
+rdig dig vdd_dig 1
+iref sup iref 100u
+riref sup iref 10meg
+ven en 0 0
+ren1 en en_sense 1k
+ren2 en en_det 1k
+ren3 en en_dm 1k
+rtest test 0 1meg
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+vsrc src 0 dc 0 ac 1
+rsrc src rf_in 50 temp=16.85
+rload rf_out 0 50 noisy=0
+.noise v(rf_out) vsrc lin 1 60e9 60e9
+.control
+run
+setplot noise1
+let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+print nf_db
+.endc
+.end
+"""
+
+
+def corners():
+    with open(ROOT / "signoff/prism_tap.limits.toml", "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def header(corner):
+    process = corner.get("process", "tt")
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        ".option reltol=1e-4",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {k}={v}" for k, v in corner.get("params", {}).items()]
+    return "\n".join(lines)
+
+
+def read_values():
+    """Start point: the values now in spice/network.inc and the stage schematics."""
+    values = {}
+    text = NETWORK.read_text()
+    for name, kind, _, _ in PARAMETERS:
+        if kind == "param":
+            m = re.search(rf"\b{name}=([0-9.eE+-]+)(p?)", text)
+            if not m:
+                sys.exit(f"size_network: {name} not found in {NETWORK}")
+            values[name] = float(m.group(1)) * (1e-12 if m.group(2) else 1)
+        else:
+            cell, inst = name.split(".")
+            sch = (ROOT / f"xschem/{cell}.sch").read_text()
+            key = "w" if kind == "side" else "l"
+            m = re.search(rf"name={inst} [^}}]*?\b{key}=([0-9.eE+-]+)(u?)", sch)
+            if not m:
+                sys.exit(f"size_network: {inst} {key} not found in xschem/{cell}.sch")
+            values[name] = float(m.group(1)) * (1e-6 if m.group(2) else 1)
+    return values
+
+
+def network_text(values):
+    lines = ["* Inductor values of prism_tap. Generated by tools/size_network.py (make size); do not edit."]
+    parts = []
+    for name, kind, _, _ in PARAMETERS:
+        if kind == "param":
+            v = values[name]
+            parts.append(f"{name}={v * 1e12:.1f}p" if name.startswith("l_") else f"{name}={v:.3f}")
+    lines.append(".param " + " ".join(parts))
+    return "\n".join(lines) + "\n"
+
+
+CELLS = ROOT / "build/xschem"
+
+
+def cells_text(values):
+    """The built netlists with the searched cap sides and resistor lengths put in."""
+    text = ""
+    for cell in ("tap_core", "tap_decap"):
+        path = CELLS / f"{cell}.spice"
+        if not path.exists():
+            sys.exit(f"size_network: {path} missing, run make netlist")
+        text += path.read_text()
+    for name, kind, _, _ in PARAMETERS:
+        if kind == "param":
+            continue
+        cell, inst = name.split(".")
+        block = re.search(rf"(\.subckt {cell} .*?\.ends)", text, re.S)
+        v = values[name]
+        if kind == "side":
+            new = re.sub(rf"(X{inst} .*?)w=\S+ l=\S+", rf"\1w={v:.3e} l={v:.3e}", block.group(1))
+        else:
+            new = re.sub(rf"(X{inst} .*? w=\S+) l=\S+", rf"\1 l={v:.3e}", block.group(1))
+        if new == block.group(1):
+            sys.exit(f"size_network: {inst} not found in {cell}")
+        text = text.replace(block.group(1), new)
+    return text
+
+
+def simulate(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {OSDI}/{name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    out = run.stdout + run.stderr
+    errors = [line for line in out.splitlines() if line.startswith("Error")]
+    figures = {}
+    for line in run.stdout.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    if run.returncode or errors:
+        raise RuntimeError(f"ngspice failed in {folder}: {' / '.join(errors)[:400]}")
+    return figures
+
+
+def evaluate(values, tag, jobs):
+    """Figures at every corner, and noise at slow_hot."""
+    table = corners()
+    cells = cells_text(values)
+    prism = (ROOT / "spice/prism_tap.spice").read_text().replace(".include spice/network.inc", "")
+    prism = prism.replace(".include spice/routes.inc", f".include {ROOT}/spice/routes.inc")
+    parts = dict(cells=cells, root=ROOT, network=network_text(values), prism_tap=prism)
+    work = []
+    for name, corner in table.items():
+        work.append((name, SP_DECK.format(header=header(corner), **parts), WORK / tag / name))
+    work.append(("noise", NOISE_DECK.format(header=header(table["slow_hot"]), **parts), WORK / tag / "noise"))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip([w[0] for w in work], pool.map(lambda w: simulate(w[1], w[2]), work)))
+    for name in table:
+        results[name]["ripple"] = results[name]["s21_hi"] - results[name]["s21_lo"]
+    return results
+
+
+def cost(results):
+    """Sum of squared shortfalls against the targets, plus a small reward for slow_hot gain."""
+    t = TARGETS
+    short = []
+    corner_names = [n for n in results if n != "noise"]
+    short.append(t["s21_min_db"] - min(results[n]["s21_60"] for n in corner_names))
+    short.append(max(results[n]["s21_60"] for n in corner_names) - t["s21_max_db"])
+    for n in corner_names:
+        short.append(results[n]["ripple"] - t["ripple_db"])
+        short.append(results[n]["s11_max"] - t["s11_db"])
+        short.append(4 * (t["k_min"] - results[n]["k_min"]))
+    short.append(2 * (results["noise"]["nf_db"] - t["nf_db"]))
+    short.append(results["fast_cold"]["c1_gain"] - t["c1_gain"])
+    short.append(4 * (max(results[n]["c2_ratio"] for n in corner_names) - t["c2_ratio"]))
+    return sum(max(0.0, s) ** 2 for s in short) - 0.05 * results["slow_hot"]["s21_60"]
+
+
+def to_unit(values):
+    return [math.log(values[n] / lo) / math.log(hi / lo) for n, _, lo, hi in PARAMETERS]
+
+
+def from_unit(x):
+    """Values from the unit cube; drawn sizes go on a 10 nm grid."""
+    out = {}
+    for xi, (n, kind, lo, hi) in zip(x, PARAMETERS):
+        xi = min(1.0, max(0.0, xi))
+        out[n] = lo * (hi / lo) ** xi
+        if kind != "param":
+            out[n] = round(out[n] / 10e-9) * 10e-9
+    return out
+
+
+def nelder_mead(f, x0, step, iterations):
+    simplex = [list(x0)]
+    for i in range(len(x0)):
+        x = list(x0)
+        x[i] += step
+        simplex.append(x)
+    scores = [f(x) for x in simplex]
+    for _ in range(iterations):
+        order = sorted(range(len(simplex)), key=lambda i: scores[i])
+        simplex = [simplex[i] for i in order]
+        scores = [scores[i] for i in order]
+        centre = [sum(x[j] for x in simplex[:-1]) / (len(simplex) - 1) for j in range(len(x0))]
+        worst = simplex[-1]
+        reflect = [c + (c - w) for c, w in zip(centre, worst)]
+        fr = f(reflect)
+        if fr < scores[0]:
+            expand = [c + 2 * (c - w) for c, w in zip(centre, worst)]
+            fe = f(expand)
+            simplex[-1], scores[-1] = (expand, fe) if fe < fr else (reflect, fr)
+        elif fr < scores[-2]:
+            simplex[-1], scores[-1] = reflect, fr
+        else:
+            contract = [c + 0.5 * (w - c) for c, w in zip(centre, worst)]
+            fc = f(contract)
+            if fc < scores[-1]:
+                simplex[-1], scores[-1] = contract, fc
+            else:
+                best = simplex[0]
+                simplex = [best] + [[b + 0.5 * (x - b) for b, x in zip(best, s)] for s in simplex[1:]]
+                scores = [scores[0]] + [f(x) for x in simplex[1:]]
+        print(f"best {scores[0]:.4f}", flush=True)
+    return simplex[0], scores[0]
+
+
+def write_values(values):
+    NETWORK.write_text(network_text(values))
+    for name, kind, _, _ in PARAMETERS:
+        if kind == "param":
+            continue
+        cell, inst = name.split(".")
+        path = ROOT / f"xschem/{cell}.sch"
+        sch = path.read_text()
+        v = values[name]
+        if kind == "side":
+            sch, n = re.subn(rf"(name={inst} [^}}]*?)w=\S+ l=\S+", rf"\g<1>w={v * 1e6:.2f}u l={v * 1e6:.2f}u", sch)
+        else:
+            sch, n = re.subn(rf"(name={inst} [^}}]*?w=\S+) l=\S+", rf"\g<1> l={v * 1e6:.2f}u", sch)
+        if n != 1:
+            sys.exit(f"size_network: {inst} not found once in {path}")
+        path.write_text(sch)
+
+
+def report(values, results):
+    for name, _, _, _ in PARAMETERS:
+        print(f"{name:16s} {values[name]:.4g}")
+    for n, r in results.items():
+        print(n, " ".join(f"{k}={v:.3f}" for k, v in r.items()))
+
+
+def main():
+    global CELLS
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--iterations", type=int, default=120, help="Nelder-Mead steps")
+    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--check", action="store_true", help="evaluate the present values only")
+    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cell netlists")
+    parser.add_argument("--no-write", action="store_true", help="print the result only")
+    args = parser.parse_args()
+    CELLS = args.cells
+
+    start = read_values()
+    results = evaluate(start, "start", args.jobs)
+    print(f"start cost {cost(results):.4f}")
+    report(start, results)
+    if args.check:
+        return
+
+    count = [0]
+
+    def f(x):
+        count[0] += 1
+        try:
+            return cost(evaluate(from_unit(x), f"step{count[0] % 2}", args.jobs))
+        except RuntimeError as failure:
+            print(failure)
+            return 1e6
+
+    best, score = nelder_mead(f, to_unit(start), 0.08, args.iterations)
+    values = from_unit(best)
+    results = evaluate(values, "final", args.jobs)
+    print(f"final cost {cost(results):.4f} after {count[0]} evaluations")
+    report(values, results)
+    if not args.no_write:
+        write_values(values)
+
+
+if __name__ == "__main__":
+    main()
