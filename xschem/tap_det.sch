@@ -28,8 +28,8 @@ N 100 -130 100 -150 {lab=bd}
 C {devices/lab_pin.sym} 100 -150 3 0 {name=l3 sig_type=std_logic lab=bd}
 N 100 -70 100 -50 {lab=gnd_dc}
 C {devices/lab_pin.sym} 100 -50 1 0 {name=l4 sig_type=std_logic lab=gnd_dc}
-T {Cp, 20 fF: swamps the 5 fF base input
-so the ratio holds over the HBT corners} 170 -60 0 0 0.2 0.2 {}
+T {Cp, 20 fF: twice the 10 fF base input of Qd,
+so the ratio moves little over the HBT corners} 170 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=Rbd
 w=0.5e-6
 l=2.08u
@@ -47,7 +47,7 @@ and little Miller load on det} 470 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -100 0 0 {name=Qd
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 N 420 -130 420 -150 {lab=det}
 C {devices/lab_pin.sym} 420 -150 3 0 {name=l7 sig_type=std_logic lab=det}
@@ -57,10 +57,10 @@ N 420 -70 420 -50 {lab=gnd_dc}
 C {devices/lab_pin.sym} 420 -50 1 0 {name=l9 sig_type=std_logic lab=gnd_dc}
 N 420 -100 440 -100 {lab=sub}
 C {devices/lab_pin.sym} 440 -100 0 1 {name=l10 sig_type=std_logic lab=sub}
-T {one emitter at 100 uA, mirrors the vbdet diode} 470 -60 0 0 0.2 0.2 {}
+T {two emitters at 200 uA, twice the one-emitter vbdet diode} 470 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=Rld
 w=0.5e-6
-l=17.45u
+l=8.6u
 model=rppd
 body=sub
 spiceprefix=X
@@ -70,7 +70,8 @@ N 700 -330 700 -350 {lab=vcc}
 C {devices/lab_pin.sym} 700 -350 3 0 {name=l11 sig_type=std_logic lab=vcc}
 N 700 -270 700 -250 {lab=det}
 C {devices/lab_pin.sym} 700 -250 1 0 {name=l12 sig_type=std_logic lab=det}
-T {9 kohm: 0.9 V drop keeps Vce under 1.4 V at 2.1 V} 770 -260 0 0 0.2 0.2 {}
+T {4.5 kohm: 0.9 V drop keeps Vce under 1.4 V at 2.1 V,
+and shortens the settling of the test pin} 770 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cfd
 model=cap_cmim
 w=1.14u
@@ -121,7 +122,7 @@ T {as Rbd} 470 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=Qdm
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 N 420 370 420 350 {lab=dm}
 C {devices/lab_pin.sym} 420 350 3 0 {name=l21 sig_type=std_logic lab=dm}
@@ -134,7 +135,7 @@ C {devices/lab_pin.sym} 440 400 0 1 {name=l24 sig_type=std_logic lab=sub}
 T {as Qd, placed beside it} 470 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=Rlm
 w=0.5e-6
-l=17.45u
+l=8.6u
 model=rppd
 body=sub
 spiceprefix=X
