@@ -51,7 +51,7 @@ foreach sel 3 1 2 0
   end
   tran 0.4p 0.6n 0 0.4p
 
-  * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q7, then Qd and Qdm
+  * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q8, then Qd and Qdm
   let vq = 0
   let each = vecmax(v(xdut.xcore.x1.e2) - v(xdut.e1_c))
   let vq = each gt vq ? each : vq
@@ -76,6 +76,8 @@ foreach sel 3 1 2 0
   let each = vecmax(v(xdut.xcore.x3.n1) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.x3.n3) - v(xdut.gnd_dc))
+  let vq = each gt vq ? each : vq
+  let each = vecmax(v(xdut.xcore.x3.pd2) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.vbdet) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq

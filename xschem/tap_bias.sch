@@ -71,10 +71,10 @@ C {lab_pin.sym} 1220 -300 0 1 {name=l34 lab=vcc}
 T {15 x M1: stage-1 replica current\nIc1/3 at equal current density} 1260 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=M3 model=sg13_hv_pmos w=600u l=0.5u ng=60 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -270 0 1 {name=l35 lab=n3}
-C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd}
+C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd2}
 C {lab_pin.sym} 1520 -330 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=vcc}
-T {15 x M1: stage-2 replica current Ic3/6;\nthe replicas differ in base-current share} 1560 -320 0 0 0.2 0.2 {}
+T {15 x M5: stage-2 replica current Ic3/6} 1560 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M4 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=vbdet}
 C {lab_pin.sym} 1780 -300 0 0 {name=l40 lab=pd}
@@ -157,3 +157,15 @@ C {lab_pin.sym} 1000 370 0 0 {name=l73 lab=vbdet}
 C {lab_pin.sym} 1000 430 0 0 {name=l74 lab=gnd_dc}
 T {vbdet line to the detector} 1060 380 0 0 0.2 0.2 {}
 T {bias: Widlar npn mirror, pmos mirror, ballasted replicas} -200 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 -30 0 1 {name=l210 lab=pd2}
+C {lab_pin.sym} 2080 0 0 0 {name=l211 lab=iref}
+C {lab_pin.sym} 2120 30 0 1 {name=l212 lab=gnd_dc}
+C {lab_pin.sym} 2120 0 0 1 {name=l213 lab=sub}
+T {plain copy of the 100 uA reference for stage 2:\nits current follows neither temperature nor the\nrppd corner, which holds the output stage's\ncurrent at cold for the compression point;\nthe emitter resistors make its gain follow\nthe current little} 2160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=M5 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -270 0 1 {name=l214 lab=pd2}
+C {lab_pin.sym} 2080 -300 0 0 {name=l215 lab=pd2}
+C {lab_pin.sym} 2120 -330 0 1 {name=l216 lab=vcc}
+C {lab_pin.sym} 2120 -300 0 1 {name=l217 lab=vcc}
+T {diode of the stage-2 branch} 2160 -320 0 0 0.2 0.2 {}

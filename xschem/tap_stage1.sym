@@ -30,8 +30,8 @@ L 4 80 -10 100 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=sense1 dir=inout}
 T {sense1} 75 -16 0 1 0.15 0.15 {}
 L 4 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=gnd_s1 dir=inout}
-T {gnd_s1} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=e1 dir=inout}
+T {e1} 75 4 0 1 0.15 0.15 {}
 L 4 80 30 100 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=sub dir=inout}
 T {sub} 75 24 0 1 0.15 0.15 {}

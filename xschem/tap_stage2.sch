@@ -179,7 +179,14 @@ C {lab_pin.sym} 1320 0 0 1 {name=l29 lab=sub}
 N 1320 30 1320 100 {}
 N 1320 -30 1320 -80 {}
 N 1280 0 1280 -50 {}
-N -480 -50 1080 -50 {}
+N -480 -50 500 -50 {}
+N 560 -50 800 -50 {}
+N 800 -50 1080 -50 {}
+C {lab_pin.sym} 800 -50 0 1 {name=l201 lab=vb4}
+C {sg13g2_pr/rppd.sym} 530 -50 1 0 {name=Rb4 model=rppd w=20e-6 l=0.5e-6 m=1 b=0 body=sub spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -20 0 0 {name=Cb4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 10 0 0 {name=l200 lab=gnd_s2}
+T {10 ohm base stopper and a local 150 fF bypass:\nthe route to the vcas2 pin and its decaps\nmade Q4 unstable without them} 420 -150 0 0 0.2 0.2 {}
 N 1080 -50 1280 -50 {}
 N 1120 -80 1320 -80 {}
 N 1320 -80 2660 -80 {}
