@@ -333,7 +333,7 @@ def report(values, results):
 def main():
     global CELLS
     parser = argparse.ArgumentParser()
-    parser.add_argument("--iterations", type=int, default=120, help="Nelder-Mead steps")
+    parser.add_argument("--iterations", type=int, default=150, help="Nelder-Mead steps")
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--check", action="store_true", help="evaluate the present values only")
     parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cell netlists")
