@@ -31,9 +31,9 @@ lossless L_in took only 0.7 dB off, so the loss was mostly in the noise mismatch
 the power match alone does not see.
 
 Fix. The search that sizes the networks (C_in, L_in, the interstage windings and k, L_c2,
-C_out, L_out and the two damping resistors; a Nelder-Mead search over the ``sp`` and ``noise``
-decks at tt, slow_hot and fast_cold, run by hand and not kept in the project) now also holds the
-noise figure at slow_hot under 6 dB. It gives 5.85 dB at slow_hot with S11 still under -10 dB.
+C_out, L_out and the damping resistors) also holds the noise figure at slow_hot. The first
+schematic's search was run by hand and gave 5.85 dB at slow_hot with S11 still under -10 dB.
+It is now kept as ``tools/size_network.py`` (``make size``), described below.
 
 Supply power close to the 40 mW limit
 -------------------------------------
@@ -95,6 +95,78 @@ Fix. ``infer`` selects dm from the operating point, where it is already settled,
 0.9 to 1.4 ns, then selects det after a break-before-make gap and reads it at 14.4 to 14.9 ns,
 more than six time constants later. The RF-off run reads the same way.
 
+Early compression and a 12.5 dB gain spread
+--------------------------------------------
+
+The first schematic met every small-signal row but compressed far below the -22 dBm input of
+the P1dB row. The ``compress`` bench (a -22 dBm tone held for 5 ns, the fundamental at rf_out
+taken by a DFT over the last ten cycles) is the transistor check of it. Each attempt below is
+one change and its figures, from scratch ngspice runs of the project's decks on the cell
+netlists at the four sign-off corners (the search runs come from ``tools/size_network.py``).
+
+1. The 36 ohm rppd across L_c2 went, and stage 2 got 6.9 ohm of emitter degeneration as an
+   82 ohm rppd under each of the twelve Q3 units. On the old networks S21 spread from 16.1 dB
+   (slow_hot) to 20.7 dB (fast_cold) with 8 ohm, but the gain drop at fast_cold was still
+   2.1 dB with 6 ohm. The waveforms showed c1 swinging 1.14 V peak to peak, because stage 1
+   carried most of the gain through a 4:1 impedance step-down in the interstage.
+2. The networks were searched again with the c1 gain held under 6 at fast_cold. The search
+   could not hold the corners together: 14.9 dB at slow_hot, 23.1 dB at fast_cold and 6.6 dB
+   of NF. The HBT corner alone moves a stage by about 2 dB (hbt wcs against bcs at tt, 4.3 and
+   3.6 dB for the pair), and stage 1 had nothing to hold its gain.
+3. Stage 1 got an emitter inductor of about 22 pH (``xl_e1``, an ind4t outside the core on the
+   new pin e1). It sets the real part of the input at ωT·L_e and makes the stage gain follow
+   ωT rather than gm. The search then met every target: 16.8 to 22.0 dB, NF 5.6 dB, S11 under
+   -10.5 dB. The gain drop was 0.73, 0.46, 0.92 and 1.12 dB at tt, slow_hot, slow_cold and
+   fast_cold.
+4. The route straps of the core went into ``prism_tap.spice`` (placeholders of 4 pH each), and
+   K fell to -5.6 at fast_cold. Removing the straps one at a time pointed at vcas2: 4 pH in
+   the bases of Q4a and Q4b gives the cascode a negative output resistance. A 10 ohm base
+   stopper with a local 150 fF MIM bypass on the device side (``Rb4``, ``Cb4``) brought K back
+   to 1.8. A local bypass alone left K at -8.4.
+5. With the straps the gain drop was 1.07 dB at slow_cold and 1.09 dB at fast_cold. Comparing
+   the fundamental at b3, c1 and c2 with the small-signal values showed stage 1 dropping 0.2
+   to 0.4 dB and stage 2 the rest, with e4 swinging 1 dB more than the small-signal value at
+   fast_cold: Q4's current was clipping. The Widlar output made stage 2's current
+   proportional to absolute temperature, 7.6 mA at -40 C. Stage 2 now takes its replica
+   current from a plain copy of the 100 uA reference (Q8 and M5 in tap_bias), 8.7 to 9.4 mA
+   at every corner, and its degeneration keeps the gain nearly independent of that current.
+   Stage 1 keeps the Widlar current. With a load-line target at c2 (``|v(c2)/v(rf_out)|``
+   under 1.15) in the search, the gain drop is 0.59, 0.48, 0.60 and 0.59 dB.
+
+The network values in ``spice/network.inc`` and the C_in, C_out and primary damping sizes in
+the stage schematics are written by ``make size``, which runs ``tools/size_network.py``: a
+Nelder-Mead search of 150 steps over the ``sp`` deck at the four corners and ``.noise`` at
+slow_hot, against the targets of the plan's budget with margin (S21 of 16.3 to 22 dB, ripple
+2 dB, S11 -10.5 dB, K 1.3, NF 5.6 dB, the c1 gain and the c2 load line). It took about 10
+minutes on 5 cores.
+
+Mismatch of the bias replicas
+-----------------------------
+
+Cause. npn13G2's mismatch model draws each instance's area with 10% sigma whatever its
+number of emitters. The first schematic mirrored one replica instance against one Q1
+instance of six emitters (a 14% sigma ratio error), and its worst of 12 samples at slow_hot
+was 12.78 dB.
+
+Fix. Q1 is six one-emitter instances against a replica of two (Q5a, Q5b), and Q3 twelve
+instances, each with its own emitter rppd, against a replica of two units of the same kind
+(Q6a, Q6b with Re6a, Re6b). The ratio errors are 8.2% and 7.6%, and the replica bases are
+fed through 3.5 and 6.5 times the ballast of the stage, for the base current of seven and
+thirteen units against two. ``signoff sim ... sp`` gives 15.58 to 17.00 dB at slow_hot (sigma
+0.44 dB) and 19.19 to 20.60 dB at tt over the 12 fixed-seed samples, on the schematic. The
+detector pair is two emitters each (Qd, Qdm), and its area error cancels in the ratio
+readout.
+
+Strap resistance in the bias mirrors
+------------------------------------
+
+Cause. The ground and supply straps of ``prism_tap.spice`` carried their 60 GHz loss as a
+series resistor, which is about 0.4 ohm for 10 pH. At DC the 9 mA of stage 2 then lifted its
+ground tap by 3.4 mV over the bias ground, a 13% current error that no layout would have.
+
+Fix. A strap now takes its loss as a shunt resistor across the inductance (the same Q of 10
+at 60 GHz) and a DC resistance of wide top metal, about 20 mohm for 15 pH.
+
 CPU time of the benches
 -----------------------
 
@@ -137,10 +209,11 @@ tt).
 Crossings outside the sign-off corners
 --------------------------------------
 
-Before the corners count as closed, ``sp`` and ``op`` were run once at crossings that the
-specification's ranges allow but the locked corners do not hold, with a scratch configuration
-of the same cells and benches (``signoff sim`` at each corner, not kept in the project). Every
-figure held.
+Before the corners count as closed, ``sp``, ``op`` and ``compress`` were run once at the
+crossings that the specification's ranges allow and the locked corners do not hold. The runs
+were scratch ngspice runs of the project's decks on the schematic netlists with the kit's
+corner libraries, outside CI and not kept in the project. Every figure holds its row, so no
+case was added. The first schematic's crossings (``sp`` and ``op`` only) held as well.
 
 .. list-table::
    :header-rows: 1
@@ -152,31 +225,39 @@ figure held.
      - K min
      - Vce max (V)
      - power (mW)
-   * - ff, bcs, 1.9 V, 85 C
-     - 23.4
-     - 0.54
-     - -11.9
-     - 2.61
-     - 1.25
-     - 39.6
-   * - tt, cap wcs with hbt bcs, 2.0 V, 27 C
-     - 25.7
-     - 0.36
-     - -10.4
-     - 1.92
-     - 1.37
-     - 35.3
-   * - tt, cap bcs with hbt wcs, 2.0 V, 27 C
-     - 16.8
-     - 0.63
-     - -13.5
-     - 4.53
-     - (not run)
-     - (not run)
+     - gain drop (dB)
    * - ss, wcs, 2.1 V, -40 C
-     - 19.7
+     - 19.6
+     - 0.46
+     - -11.0
+     - 3.33
+     - 1.35
+     - 36.9
+     - 0.57
+   * - ff, bcs, 1.9 V, 85 C
+     - 20.6
+     - 1.21
+     - -12.4
+     - 2.32
+     - 1.25
+     - 39.2
+     - 0.54
+   * - tt, cap wcs with hbt bcs, 2.0 V, 27 C
+     - 21.3
+     - 1.49
+     - -10.3
+     - 2.25
+     - 1.35
+     - 38.4
+     - 0.63
+   * - tt, cap bcs with hbt wcs, 2.0 V, 27 C
+     - 18.3
+     - 0.55
+     - -13.0
+     - 3.88
+     - 1.25
+     - 37.7
      - 0.50
-     - -12.3
-     - 3.37
-     - 1.32
-     - 29.0
+
+Power at the ff, 1.9 V, 85 C crossing is not judged (the power row holds at tt); it is listed
+because it is the highest here.
