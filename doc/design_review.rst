@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed twice before design work. The first review found R1 to R9 and the second
 found S1 to S4, both by working cases by hand from the plan and the specification, with nothing
-simulated. Each row names the fix and the run that now covers the case. A case whose part
-is not built yet is on the pending list of the sign-off (``signoff/pending``) and says so here.
+simulated. The first schematic was then read cell by cell with its benches and a few scratch
+runs (M1 to M4), and the revised plan was reviewed again by hand (V1 to V5). Each row names the
+fix and the run that now covers the case. A case whose part is not built yet is on the pending
+list of the sign-off (``signoff/pending``) and says so here.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,58 @@ is not built yet is on the pending list of the sign-off (``signoff/pending``) an
      - ``op`` now reads the sense current with the test pin forced to 1.0 V and holds it to
        (Ic1 + Ic3)/100 within 10%. The mode-change bench through tap_ctrl waits for tap_ctrl.
      - ``sense`` row; mode-change bench pending with tap_ctrl
+   * - M1
+     - Input P1dB near -26.5, -22.5 and -29 dBm at tt, slow_hot and fast_cold: a 36 ohm rppd
+       across L_c2 took more than half of Q4's signal current, and S21 spread 12.5 dB.
+     - high
+     - No resistor across the output tank and a load line at c2 near the 50 ohm load; 6.9 ohm of
+       stage-2 emitter degeneration; a 22 pH stage-1 emitter inductor; stage-2 bias from a
+       plain copy of the reference. S21 now spans 16.7 to 22.0 dB on the schematic.
+     - ``compress`` row (gain drop at -22 dBm at most 1 dB), every corner; ``p1db`` pending with
+       the model
+   * - M2
+     - The worst of 12 mismatch samples at slow_hot was 12.78 dB, with no room for extraction.
+     - high
+     - Q1 of six and Q3 of twelve unit instances against replicas of two units each.
+     - ``s21_mismatch`` at tt and slow_hot
+   * - M3
+     - The kick bench watched only the RF ports, so an inner loop behind the cascodes could hide.
+     - medium
+     - ``kick`` also watches c1, b3, e4 and vcas2.
+     - ``ring`` row, every corner
+   * - M4
+     - Vce under the tone is largest at the tone's onset.
+     - low
+     - None needed: the short ``op`` transient is the conservative case.
+     - ``op``
+   * - V1
+     - The revised plan still rested Q4 at 1.15 V, which with 0.55 V of swing is 1.70 V.
+     - high
+     - Stage 2 feeds its tap through 16 ohm and vcas2 sits 50 mV below vcc, so Q4 rests near
+       0.8 V. The largest Vce under the tone is 1.40 V at fast_cold.
+     - ``op`` ``vce_max_v`` with the tone, every corner; ``compress``
+   * - V2
+     - Six-unit replicas at unit density would take 9 mA and break the power row.
+     - high
+     - Replicas of two units, 3.0 mA in all; the stage-2 degeneration is repeated in its replica.
+     - ``power`` at tt; ``s21_mismatch``
+   * - V3
+     - Routes under 10 um were left out of every view; 7 pH at c2 moves the output tank by 10%.
+     - high
+     - Every RF, emitter and ground-tap route of tap_core from device terminal to pin is a strap
+       in ``prism_tap.spice`` (``spice/routes.inc``) from its drawn length, in both views. The
+       strap at vcas2 made Q4 unstable, which the base stopper ``Rb4`` now prevents.
+     - ``sp`` at every corner with the straps
+   * - V4
+     - The test pin was loaded too lightly for the infer timing.
+     - high
+     - ``infer`` loads the pin with its pad, the kit's ESD diodes and a stated tester
+       capacitance, with RF-off readings from the operating point and each RF-on reading under
+       its own static selection.
+     - ``infer`` and ``infer_mismatch``
+   * - V5
+     - The plan's CPU shares did not add up.
+     - medium
+     - A budget of every share; each bench's measured CPU time and the whole run's wall time are
+       in the design notes.
+     - design notes, CPU time of the benches
