@@ -9,8 +9,14 @@ ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+
+* test pin loaded as in infer: pad, ESD diodes, tester channel and probe
+xpad test bondpad
+cpad test 0 72f
+xesd_vdd vcc test 0 diodevdd_2kv
+xesd_vss vcc test 0 diodevss_2kv
+rtester test 0 10meg
+ctester test 0 0.3p
 
 * substrate tie kicked by 50 mV, reaching every collector through its junction
 vsub subk 0 pulse(0 50m 50p 1p 1p 2p 1)
@@ -26,15 +32,39 @@ xdut rf_in rf_out vcc vdd_dig 0 sub iref en_sense en_det en_dm test prism_tap
 
 .options method=gear
 .control
+save v(rf_out) v(rf_in) v(xdut.c1) v(xdut.b3) v(xdut.xcore.x2.e4) v(xdut.vcas2)
+
 * a step of 0.5 ps resolves ringing up to well above 120 GHz
 tran 0.5p 1.5n 0 0.5p
+
+* early and late swing at the ports and behind the cascodes
 meas tran early_out pp v(rf_out) from=0.1n to=0.3n
 meas tran late_out pp v(rf_out) from=1.3n to=1.5n
 meas tran early_in pp v(rf_in) from=0.1n to=0.3n
 meas tran late_in pp v(rf_in) from=1.3n to=1.5n
+meas tran early_c1 pp v(xdut.c1) from=0.1n to=0.3n
+meas tran late_c1 pp v(xdut.c1) from=1.3n to=1.5n
+meas tran early_b3 pp v(xdut.b3) from=0.1n to=0.3n
+meas tran late_b3 pp v(xdut.b3) from=1.3n to=1.5n
+meas tran early_e4 pp v(xdut.xcore.x2.e4) from=0.1n to=0.3n
+meas tran late_e4 pp v(xdut.xcore.x2.e4) from=1.3n to=1.5n
+meas tran early_vcas2 pp v(xdut.vcas2) from=0.1n to=0.3n
+meas tran late_vcas2 pp v(xdut.vcas2) from=1.3n to=1.5n
+
 let ring_out = 20*log10(late_out/early_out)
 let ring_in = 20*log10(late_in/early_in)
-let ring_db = ring_out gt ring_in ? ring_out : ring_in
-print ring_out ring_in ring_db
+let ring_c1 = 20*log10(late_c1/early_c1)
+let ring_b3 = 20*log10(late_b3/early_b3)
+let ring_e4 = 20*log10(late_e4/early_e4)
+let ring_vcas2 = 20*log10(late_vcas2/early_vcas2)
+print ring_out ring_in ring_c1 ring_b3 ring_e4 ring_vcas2
+
+let ring_db = ring_out
+let ring_db = ring_in gt ring_db ? ring_in : ring_db
+let ring_db = ring_c1 gt ring_db ? ring_c1 : ring_db
+let ring_db = ring_b3 gt ring_db ? ring_b3 : ring_db
+let ring_db = ring_e4 gt ring_db ? ring_e4 : ring_db
+let ring_db = ring_vcas2 gt ring_db ? ring_vcas2 : ring_db
+print ring_db
 .endc
 .end

@@ -8,8 +8,14 @@ vem em 0 0
 ren1 es en_sense 1k
 ren2 et en_det 1k
 ren3 em en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+
+* test pin loaded as in infer: pad, ESD diodes, tester channel and probe
+xpad test bondpad
+cpad test 0 72f
+xesd_vdd vcc test 0 diodevdd_2kv
+xesd_vss vcc test 0 diodevss_2kv
+rtester test 0 10meg
+ctester test 0 0.3p
 
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from prism_tap.tester import ReadingError, infer_gain_db
+from prism_tap.tester import COUPLING_RATIO, ReadingError, infer_gain_db
 
 # Log name to procedure argument
 ARGUMENTS = {
@@ -19,7 +19,16 @@ ARGUMENTS = {
     "dm_on_v": "dm_on_v",
 }
 S21_NAME = "s21_60g_db"
-NAMES = (*ARGUMENTS, S21_NAME)
+TONE_SHIFT_NAME = "dm_tone_shift_v"
+TAU_NAME = "pin_tau_ns"
+SETTLE_NAME = "settle_ns"
+NAMES = (*ARGUMENTS, S21_NAME, TONE_SHIFT_NAME, TAU_NAME, SETTLE_NAME)
+
+# The RF-on run must last this many time constants of the loaded pin
+SETTLE_TIME_CONSTANTS = 5.0
+
+# dm is read with the RF off, so the tone may move the dm node by at most this much gain
+DM_TONE_LIMIT_DB = 0.1
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\w+)", re.IGNORECASE)
@@ -55,16 +64,41 @@ def read_log(text):
     return values
 
 
+def _finite(values, name):
+    try:
+        number = float(values[name])
+    except ValueError:
+        raise LogError(f"{name}: not a number ({values[name]!r})") from None
+    if not math.isfinite(number):
+        raise LogError(f"{name}: not finite ({values[name]!r})")
+    return number
+
+
 def figures(values):
+    """Inferred gain, its error against S21, the effective coupling and the dm tone error."""
+    tau_ns = _finite(values, TAU_NAME)
+    settle_ns = _finite(values, SETTLE_NAME)
+    if not tau_ns > 0.0:
+        raise LogError(f"{TAU_NAME}: {tau_ns:g} ns is not a time constant")
+    if settle_ns < SETTLE_TIME_CONSTANTS * tau_ns * (1.0 - 1e-6):
+        raise LogError(f"{SETTLE_NAME}: {settle_ns:g} ns is shorter than "
+                       f"{SETTLE_TIME_CONSTANTS:g} time constants of {tau_ns:g} ns")
+
     arguments = {ARGUMENTS[name]: values[name] for name in ARGUMENTS}
     gain_db = infer_gain_db(**arguments)
-    try:
-        s21_db = float(values[S21_NAME])
-    except ValueError:
-        raise LogError(f"{S21_NAME}: not a number ({values[S21_NAME]!r})") from None
-    if not math.isfinite(s21_db):
-        raise LogError(f"{S21_NAME}: not finite ({values[S21_NAME]!r})")
-    return gain_db, abs(gain_db - s21_db)
+    s21_db = _finite(values, S21_NAME)
+
+    # The same readings with dm moved as far as the tone moved the dm node
+    shift_v = _finite(values, TONE_SHIFT_NAME)
+    shifted = dict(arguments, dm_on_v=float(arguments["dm_on_v"]) + shift_v)
+    tone_db = abs(infer_gain_db(**shifted) - gain_db)
+    if tone_db > DM_TONE_LIMIT_DB:
+        raise LogError(f"{TONE_SHIFT_NAME}: the tone moves dm by {shift_v * 1e6:.1f} uV, "
+                       f"{tone_db:.3f} dB of gain, more than {DM_TONE_LIMIT_DB:g} dB")
+
+    # Coupling that would have made the inferred gain equal S21
+    coupling = COUPLING_RATIO * 10.0 ** ((gain_db - s21_db) / 20.0)
+    return gain_db, abs(gain_db - s21_db), coupling, tone_db
 
 
 def main():
@@ -78,13 +112,15 @@ def main():
         return 2
 
     try:
-        gain_db, error_db = figures(read_log(log.read_text(errors="replace")))
+        gain_db, error_db, coupling, tone_db = figures(read_log(log.read_text(errors="replace")))
     except (LogError, ReadingError) as error:
         print(f"infer_post: {error}", file=sys.stderr)
         return 1
 
     print(f"inferred_gain_db = {gain_db:.4f}")
     print(f"gain_error_db = {error_db:.4f}")
+    print(f"effective_coupling = {coupling:.5f}")
+    print(f"dm_tone_db = {tone_db:.4f}")
     return 0
 
 

@@ -5,9 +5,10 @@ import math
 import numpy as np
 
 # Design constants
-# Effective coupling from rf_out to an ideal square-law junction: the cap divider's 0.239
-# times 0.745 for Qd's emitter resistance, from the infer testbench at tt
-COUPLING_RATIO = 0.178
+# Effective coupling from rf_out to an ideal square-law junction, that is the cap divider's
+# ratio times what Qd's emitter resistance and base input leave of it. It is the
+# effective_coupling that the infer testbench printed at tt, nominal.
+COUPLING_RATIO = 0.1573
 LOAD_OHMS = 50.0
 
 BOLTZMANN = 1.380649e-23

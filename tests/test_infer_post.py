@@ -26,20 +26,24 @@ def run_case(case, tmp_path):
     return run_post(tmp_path)
 
 
-def figure(stdout, name):
-    matches = re.findall(rf"^{name} = (-?\d+\.\d{{4}})$", stdout, re.MULTILINE)
+def figure(stdout, name, decimals=4):
+    matches = re.findall(rf"^{name} = (-?\d+\.\d{{{decimals}}})$", stdout, re.MULTILINE)
     assert len(matches) == 1, stdout
     return float(matches[0])
 
 
 def test_good_log(tmp_path):
     # Drops 0.5, 0.55, 0.53174169 and 0.55 V give I0(u) = 1.06348338, so u = 0.5.
-    # VT(27 C) = 25.8649 mV, v_base = 12.9325 mV, v_out = 72.654 mV,
-    # P_out = 52.786 uW = -12.7748 dBm, gain 22.2252 dB against S21 of 21.5 dB.
+    # VT(27 C) = 25.8649 mV, v_base = 12.9325 mV, v_out = 82.215 mV,
+    # P_out = 67.594 uW = -11.7009 dBm, gain 23.2991 dB against S21 of 21.5 dB.
+    # S21 gives v_out = 66.834 mV, so the coupling that matches it is 12.9325 / 66.834.
+    # A dm shift of 10 uV moves u to 0.500075, 0.0013 dB.
     result = run_case("infer_good.log", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "inferred_gain_db") == pytest.approx(22.2252, abs=2e-4)
-    assert figure(result.stdout, "gain_error_db") == pytest.approx(0.7252, abs=2e-4)
+    assert figure(result.stdout, "inferred_gain_db") == pytest.approx(23.2991, abs=2e-4)
+    assert figure(result.stdout, "gain_error_db") == pytest.approx(1.7991, abs=2e-4)
+    assert figure(result.stdout, "effective_coupling", 5) == pytest.approx(0.19350, abs=2e-5)
+    assert figure(result.stdout, "dm_tone_db") == pytest.approx(0.0013, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -48,6 +52,9 @@ def test_good_log(tmp_path):
     ("infer_failed_value.log", "det_on_v: measure failed"),
     ("infer_garbled.log", "det_on_v: not a number"),
     ("infer_swapped.log", "swapped"),
+    ("infer_dm_tone.log", "dm_tone_shift_v: the tone moves dm by 2000.0 uV, 0.254 dB"),
+    ("infer_short_settle.log", "settle_ns: 12 ns is shorter than 5 time constants of 3.975 ns"),
+    ("infer_slow_pin.log", "det_on_v: missing"),
 ])
 def test_bad_log(case, message, tmp_path):
     result = run_case(case, tmp_path)
