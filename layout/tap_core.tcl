@@ -7,8 +7,9 @@ source $build/devices.tcl
 # geometry helpers, um on the 5 nm grid
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 
+# 'box values' takes the kit's display units (um) and sets the box without printing it
 proc bx {x1 y1 x2 y2} {
-  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  box values [g $x1] [g $y1] [g $x2] [g $y2]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -71,6 +72,27 @@ proc pin {name layer r} {
   set pinat($block,$name) [list $layer $r]
 }
 
+# Drawn routes from device terminals to a pin, for the route inductances of the model netlist:
+# net, terminal, metal, width, pin centre and the terminal points; lengths are Manhattan along the straps
+proc note {net what metal width pinxy points} {
+  global routes
+  lappend routes [list $net $what $metal $width $pinxy $points]
+}
+
+proc write_routes {file} {
+  global routes
+  set out [open $file w]
+  puts $out "# net terminal metal width_um nearest_um farthest_um (Manhattan, terminal to pin centre)"
+  foreach r $routes {
+    lassign $r net what metal width pinxy points
+    lassign $pinxy px py
+    set lengths [lmap p $points {expr {abs([lindex $p 0] - $px) + abs([lindex $p 1] - $py)}}]
+    puts $out [format "%-8s %-28s %-18s %5.2f %6.1f %6.1f" $net "\"$what\"" $metal $width \
+      [tcl::mathfunc::min {*}$lengths] [tcl::mathfunc::max {*}$lengths]]
+  }
+  close $out
+}
+
 # Placed instances: at(name) = {cell x y orientation}, in the cell being drawn
 proc xf {orient x0 y0 x y} {
   switch -- $orient {
@@ -87,7 +109,7 @@ proc xf {orient x0 y0 x y} {
 
 proc place {cell name x y {orient 0}} {
   global at
-  box [g $x]um [g $y]um [g $x]um [g $y]um
+  bx $x $y $x $y
   if {$orient eq "0"} { getcell $cell child 0 0 } else { getcell $cell $orient child 0 0 }
   identify $name
   set at($name) [list $cell $x $y $orient]
@@ -320,6 +342,7 @@ proc draw_det {} {
   set cy [expr {($t2 + $t4) / 2.0}]
   rect m6 [expr {$x(Dl) - 3.0}] [expr {$cy - 0.82}] $t3 [expr {$cy + 0.82}]
   pin det_in m6 [list [expr {$x(Dl) - 3.0}] [expr {$cy - 0.82}] [expr {$x(Dl) - 1.0}] [expr {$cy + 0.82}]]
+  note det_in "Ccd top plate" TopMetal1 1.64 [list [expr {$x(Dl) - 2.0}] $cy] [list [list $t1 $cy]]
   pin sub m1 $tap
 }
 
@@ -822,8 +845,8 @@ proc draw_stage1 {} {
   set n [llength $units]
   set cols [expr {($n + 1) / 2}]
   set py 7.11
-  set b1_strap {}
-  set row_last {}
+  set bases {}
+  set emitters {}
 
   foreach unit [concat $units [list $sense]] i [concat [lrange [lmap u $units {incr k}] 0 end] {-1}] {
     set name [lindex $unit 0]
@@ -841,6 +864,8 @@ proc draw_stage1 {} {
     set yc [expr {($c1 + $c2) / 2.0}]
     # base to the Metal5 row strap, emitter to TopMetal2, collector to its column line
     up_to 2 5 [expr {$cx - 0.6}] $yb
+    lappend bases [list [expr {$cx - 0.6}] $yb]
+    lappend emitters [list [expr {$cx - 0.3}] $cy]
     foreach level {2 3 4} { via $level [cut 2 [expr {$cx - 0.3}] $cy] }
     via 5 [cut 5 [expr {$cx - 0.3}] $cy]
     via 6 [cut 6 [expr {$cx - 0.3}] $cy]
@@ -881,11 +906,15 @@ proc draw_stage1 {} {
   rect m7 $edge [expr {$ymid - 1.5}] [expr {$edge + 3.0}] [expr {$ymid + 1.5}]
   via 6 [list [expr {$edge + 0.5}] [expr {$ymid - 0.95}] [expr {$edge + 2.5}] [expr {$ymid + 0.95}]]
   pin rf_in m7 [list $edge [expr {$ymid - 1.5}] [expr {$edge + 3.0}] [expr {$ymid + 1.5}]]
+  note rf_in "C_in top plate" TopMetal1 3.0 [list [expr {$edge + 1.5}] $ymid] [list [list $t1 $ymid] [list [expr {($t1 + $t3) / 2.0}] $ymid]]
 
   # b1 pin: the spine taken up to TopMetal2 beside the units
   up_to 5 7 $xspine $ymid
   rect m7 [expr {$xspine - 1.0}] [expr {$ymid - 1.0}] [expr {$xspine + 1.0}] [expr {$ymid + 1.0}]
   pin b1 m7 [list [expr {$xspine - 1.0}] [expr {$ymid - 1.0}] [expr {$xspine + 1.0}] [expr {$ymid + 1.0}]]
+  set points [list [list $p3 $ymid]]
+  foreach point $bases { lappend points $point }
+  note b1 "unit bases, C_in bottom" Metal5 0.8 [list $xspine $ymid] $points
 
   # e1: TopMetal2 strap on each row, joined by a spine over the middle column
   set xmid [expr {($cols - 1) / 2.0 * $pitch_npn - 0.3}]
@@ -895,6 +924,7 @@ proc draw_stage1 {} {
   }
   rect m7 [expr {$xmid - 1.0}] [expr {$yrow([expr {$rows - 1}]) - 1.0}] [expr {$xmid + 1.0}] [expr {$yrow(0) + 1.0}]
   pin e1 m7 [list [expr {$xmid - 1.0}] [expr {$ymid - 1.0}] [expr {$xmid + 1.0}] [expr {$ymid + 1.0}]]
+  note e1 "unit emitters" TopMetal2 2.0 [list $xmid $ymid] $emitters
 
   # e2: collector column lines on Metal4 up to a bar over the grid
   set ye2 4.6
@@ -917,20 +947,26 @@ proc draw_stage1 {} {
   set yq2 [expr {$ye2 + 0.7 + 3.33}]
   place $q2cell $q2name [expr {$xc - ($e1x + $e2x) / 2.0}] $yq2
   lassign [term $q2name E] a b c d
-  foreach x [list [expr {$a + 0.6}] $xc [expr {$c - 0.6}]] {
+  set stubs [list [expr {$a + 0.6}] $xc [expr {$c - 0.6}]]
+  foreach x $stubs {
     rect m4 [expr {$x - 0.2}] $ye2 [expr {$x + 0.2}] $yq2
     via 2 [cut 2 $x $yq2]; via 3 [cut 3 $x $yq2]
   }
+
+  # vcas1 pin right under the base, between two of the e2 stubs
   lassign [npn_b $q2name] a b c d
-  set yv [expr {($b + $d) / 2.0}]
-  set xv [expr {$xspine}]
-  rect m2 [expr {$xv - 0.2}] $b $c $d
+  set xv [expr {([lindex $stubs 0] + [lindex $stubs 1]) / 2.0}]
+  set yv [expr {$b - 0.5}]
+  rect m2 [expr {$xv - 0.2}] [expr {$yv - 0.2}] [expr {$xv + 0.2}] $d
   up_to 2 7 $xv $yv
-  rect m7 [expr {$xv - 1.0}] [expr {$yv - 1.0}] [expr {$xv + 1.0}] [expr {$yv + 1.0}]
-  pin vcas1 m7 [list [expr {$xv - 1.0}] [expr {$yv - 1.0}] [expr {$xv + 1.0}] [expr {$yv + 1.0}]]
+  rect m7 [expr {$xv - 1.05}] [expr {$yv - 1.05}] [expr {$xv + 1.05}] [expr {$yv + 1.05}]
+  pin vcas1 m7 [list [expr {$xv - 1.05}] [expr {$yv - 1.05}] [expr {$xv + 1.05}] [expr {$yv + 1.05}]]
+  note vcas1 "Q2 base bar" M2+stack 0.5 [list $xv $yv] [list [list $a $yv] [list $c $yv]]
   set c1pad [npn_c_top $q2name]
   lassign $c1pad a b c d
   rect m7 [expr {$a - 0.6}] [expr {$b - 0.6}] [expr {$c + 0.6}] [expr {$d + 0.6}]
+  set c1at [mid $c1pad]
+  note c1 "Q2 collector bar" TopMetal2 [expr {$d - $b + 1.2}] $c1at [list [list $a [lindex $c1at 1]] [list $c [lindex $c1at 1]]]
 
   # R1 from c1 to vcc_s1, right of Q2 and level with its collector strap
   set r1 [lindex [pick tap_stage1 {c1 vcc_s1 sub}] 0]
@@ -945,7 +981,8 @@ proc draw_stage1 {} {
   via 6 [grow $rpad 0.0]
   rect m7 [expr {$c + 0.6}] [expr {$b - 0.6}] [expr {$e3 - 0.1}] [expr {$d + 0.6}]
   rect m7 [expr {$e1 + 0.1}] [expr {$e2 - 2.7}] [expr {$e3 - 0.1}] [expr {$d + 0.6}]
-  pin c1 m7 [list [expr {$c + 0.6}] [expr {$b - 0.6}] [expr {$c + 2.6}] [expr {$d + 0.6}]]
+  lassign $c1at x y
+  pin c1 m7 [list [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]]
   lassign [term [lindex $r1 0] ends 1] e1 e2 e3 e4
   rect m1 $e1 $e2 $e3 [expr {$e4 + 2.2}]
   set rpad [list [expr {$e1 + 0.1}] [expr {$e4 + 0.1}] [expr {$e3 - 0.1}] [expr {$e4 + 2.2}]]
@@ -996,6 +1033,8 @@ proc draw_stage2 {} {
   set cols [expr {($n + $rows - 1) / $rows}]
   set py 10.33
   set k 0
+  set grounds {}
+  set bases {}
   foreach unit [concat $units [list $sense]] {
     lassign $unit name cell nets
     if {$unit eq $sense} { set col $cols; set row 0 } else { set col [expr {$k % $cols}]; set row [expr {$k / $cols}]; incr k }
@@ -1013,6 +1052,8 @@ proc draw_stage2 {} {
     vline [expr {$cx - 0.4}] $cy $yt [list $cy 2 $yt 1]
     up_to 1 6 [expr {$cx + 1.0}] $yl
     up_to 2 6 [expr {$cx + 0.55}] $yb
+    lappend grounds [list [expr {$cx + 1.0}] $yl]
+    lappend bases [list [expr {$cx + 0.55}] $yb]
     set yrow($row) $cy
     set ybase($row) $yb
     set yground($row) $yl
@@ -1043,6 +1084,8 @@ proc draw_stage2 {} {
   set rm [expr {$rows / 2}]
   pin b3 m7 [list [expr {$xb - 1.05}] [expr {$ybase($rm) - 1.05}] [expr {$xb + 1.05}] [expr {$ybase($rm) + 1.05}]]
   pin gnd_s2 m7 [list [expr {$xg - 1.05}] [expr {$yground($rm) - 1.05}] [expr {$xg + 1.05}] [expr {$yground($rm) + 1.05}]]
+  note b3 "unit bases" TopMetal1+TopMetal2 1.64 [list $xb $ybase($rm)] $bases
+  note gnd_s2 "unit emitter resistors" TopMetal1+TopMetal2 1.64 [list $xg $yground($rm)] $grounds
 
   # e4: collector column lines up to a Metal4 bar under Rb4 and the Q4 pair
   set ye4 4.3
@@ -1101,6 +1144,7 @@ proc draw_stage2 {} {
   lassign [bar_to_top [list $xr $e2 [expr {$xr + 2.4}] $e4] 0 -2.3] xc yc
   rect m7 [expr {$xc - 1.2}] [expr {$yc - 1.2}] [expr {$xc + 1.2}] [expr {$yc + 1.2}]
   pin vcas2 m7 [list [expr {$xc - 1.2}] [expr {$yc - 1.2}] [expr {$xc + 1.2}] [expr {$yc + 1.2}]]
+  note vcas2 "Rb4 contact bar" Metal1+stack 0.3 [list $xc $yc] [list [list $e3 [expr {($e2 + $e4) / 2.0}]] [list $e1 [expr {($e2 + $e4) / 2.0}]]]
 
   # Cb4 right of the pair: top plate on vb4, bottom plate to the row-0 gnd_s2 strap
   set cb [lindex [pick tap_stage2 {vb4 gnd_s2}] 0]
@@ -1127,15 +1171,18 @@ proc draw_stage2 {} {
   place [lindex $co 1] [lindex $co 0] [expr {$xmid - ($p1 + $p3) / 2.0}] [expr {$d + 0.3 - $p2 + 0.6}]
   lassign [term [lindex $co 0] top] t1 t2 t3 t4
   lassign [term [lindex $co 0] bottom] p1 p2 p3 p4
-  set bridge [list [expr {$xmid - 3.0}] [expr {$b}] [expr {$xmid + 3.0}] [expr {$t2 + 1.0}]]
+  set bridge [list [expr {min($t1, $xmid - 3.0)}] [expr {$b}] [expr {max($t3, $xmid + 3.0)}] [expr {$t2 + 1.0}]]
   rect m6 {*}$bridge
   via 6 [cut 6 $xmid [expr {($b + $d) / 2.0}]]
   pin c2 m7 [list [expr {$xmid - 1.0}] $b [expr {$xmid + 1.0}] $d]
-  rect m5 [expr {$xmid - 1.2}] $p4 [expr {$xmid + 1.2}] [expr {$p4 + 3.0}]
-  up_to 5 7 $xmid [expr {$p4 + 1.9}]
-  set yo [expr {$p4 + 1.9}]
+  note c2 "Q4 collector bars" TopMetal2 [expr {$d - $b + 1.2}] [list $xmid [expr {($b + $d) / 2.0}]] \
+    [list [list $c2left [expr {($b + $d) / 2.0}]] [list $c2right [expr {($b + $d) / 2.0}]] [list $xmid $t2]]
+  set yo [expr {max($p4 + 1.9, $t4 + 1.64 + 1.15)}]
+  rect m5 [expr {$xmid - 1.2}] $p4 [expr {$xmid + 1.2}] [expr {$yo + 1.1}]
+  up_to 5 7 $xmid $yo
   rect m7 [expr {$xmid - 1.2}] [expr {$yo - 1.2}] [expr {$xmid + 1.2}] [expr {$yo + 1.2}]
   pin out m7 [list [expr {$xmid - 1.2}] [expr {$yo - 1.2}] [expr {$xmid + 1.2}] [expr {$yo + 1.2}]]
+  note out "C_out bottom plate" Metal5+stack 2.4 [list $xmid $yo] [list [list $xmid $p4]]
 
   # R2 on top: vfeed2 at its left end, vcc_s2 at its right end
   set r2 [lindex [pick tap_stage2 {vfeed2 vcc_s2 sub}] 0]
@@ -1163,7 +1210,7 @@ proc draw_stage2 {} {
 # over the bias, detector and multiplexer, which use neither, and every port labelled in the top cell.
 proc put {cell x y} {
   global offset
-  box [g $x]um [g $y]um [g $x]um [g $y]um
+  bx $x $y $x $y
   getcell $cell child 0 0
   identify u_$cell
   set offset($cell) [list $x $y]
@@ -1335,6 +1382,7 @@ if {[catch {
   draw_core
   select top cell
   gds write $build/tap_core.gds
+  write_routes $build/routes.txt
 } problem]} {
   puts stderr "tap_core.tcl: $problem"
   exit 1

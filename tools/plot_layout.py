@@ -18,8 +18,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", help="default: the top cell")
-    parser.add_argument("--width", type=int, default=1400)
-    parser.add_argument("--height", type=int, default=1000)
+    parser.add_argument("--height", type=int, default=1000, help="pixels; the width follows the cell's aspect")
     args = parser.parse_args()
 
     if not Path(args.gds).is_file():
@@ -33,7 +32,7 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     view.load_layout(args.gds, False)
     view.active_cellview().cell = cell
     properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
@@ -44,7 +43,8 @@ def main():
         node.dither_pattern = 5
     view.max_hier()
     view.zoom_box(cell.dbbox().enlarged(1.0, 1.0))
-    view.save_image(args.png, args.width, args.height)
+    box = cell.dbbox().enlarged(1.0, 1.0)
+    view.save_image(args.png, round(args.height * box.width() / box.height()), args.height)
     print(f"plot_layout: wrote {args.png}, {cell.name} of {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
 
 
