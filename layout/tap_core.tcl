@@ -82,13 +82,14 @@ proc note {net what metal width pinxy points} {
 proc write_routes {file} {
   global routes
   set out [open $file w]
-  puts $out "# net terminal metal width_um nearest_um farthest_um (Manhattan, terminal to pin centre)"
+  puts $out "# net terminal metal width_um nearest_um mean_um farthest_um (Manhattan, terminal to pin centre)"
   foreach r $routes {
     lassign $r net what metal width pinxy points
     lassign $pinxy px py
     set lengths [lmap p $points {expr {abs([lindex $p 0] - $px) + abs([lindex $p 1] - $py)}}]
-    puts $out [format "%-8s %-28s %-18s %5.2f %6.1f %6.1f" $net "\"$what\"" $metal $width \
-      [tcl::mathfunc::min {*}$lengths] [tcl::mathfunc::max {*}$lengths]]
+    set mean [expr {[tcl::mathop::+ {*}$lengths] / double([llength $lengths])}]
+    puts $out [format "%-8s %-28s %-20s %5.2f %6.1f %6.1f %6.1f" $net "\"$what\"" $metal $width \
+      [tcl::mathfunc::min {*}$lengths] $mean [tcl::mathfunc::max {*}$lengths]]
   }
   close $out
 }
@@ -885,10 +886,10 @@ proc draw_stage1 {} {
   set xspine -4.4
   for {set r 0} {$r < $rows} {incr r} {
     set xmax [expr {[tcl::mathfunc::max {*}$xs($r)] - 0.6 + 0.3}]
-    rect m5 [expr {$xspine - 0.5}] [expr {$ystrap($r) - 0.4}] $xmax [expr {$ystrap($r) + 0.4}]
+    rect m5 [expr {$xspine - 0.8}] [expr {$ystrap($r) - 0.8}] $xmax [expr {$ystrap($r) + 0.8}]
   }
   set ybot $ystrap([expr {$rows - 1}])
-  rect m5 [expr {$xspine - 0.5}] [expr {$ybot - 0.4}] [expr {$xspine + 0.5}] [expr {$ystrap(0) + 0.4}]
+  rect m5 [expr {$xspine - 0.8}] [expr {$ybot - 0.8}] [expr {$xspine + 0.8}] [expr {$ystrap(0) + 0.8}]
   set ymid [expr {($yrow(0) + $yrow([expr {$rows - 1}])) / 2.0}]
 
   # C_in left of the spine, bottom plate on b1, top plate on rf_in out to the block edge
@@ -899,7 +900,7 @@ proc draw_stage1 {} {
   set right [expr {$xspine - 0.95 - 1.64 - 0.95}]
   place $ccell [lindex $cin 0] [expr {$right - $p3}] [expr {$ymid - ($p2 + $p4) / 2.0}]
   lassign [term [lindex $cin 0] bottom] p1 p2 p3 p4
-  rect m5 $p3 [expr {$ymid - 1.0}] [expr {$xspine - 0.5}] [expr {$ymid + 1.0}]
+  rect m5 $p3 [expr {$ymid - 1.0}] [expr {$xspine - 0.8}] [expr {$ymid + 1.0}]
   lassign [term [lindex $cin 0] top] t1 t2 t3 t4
   set edge [expr {$p1 - 1.0}]
   rect m6 $edge [expr {$ymid - 1.5}] $t3 [expr {$ymid + 1.5}]
@@ -914,7 +915,7 @@ proc draw_stage1 {} {
   pin b1 m7 [list [expr {$xspine - 1.0}] [expr {$ymid - 1.0}] [expr {$xspine + 1.0}] [expr {$ymid + 1.0}]]
   set points [list [list $p3 $ymid]]
   foreach point $bases { lappend points $point }
-  note b1 "unit bases, C_in bottom" Metal5 0.8 [list $xspine $ymid] $points
+  note b1 "unit bases, C_in bottom" Metal5 1.6 [list $xspine $ymid] $points
 
   # e1: TopMetal2 strap on each row, joined by a spine over the middle column
   set xmid [expr {($cols - 1) / 2.0 * $pitch_npn - 0.3}]
@@ -966,7 +967,7 @@ proc draw_stage1 {} {
   lassign $c1pad a b c d
   rect m7 [expr {$a - 0.6}] [expr {$b - 0.6}] [expr {$c + 0.6}] [expr {$d + 0.6}]
   set c1at [mid $c1pad]
-  note c1 "Q2 collector bar" TopMetal2 [expr {$d - $b + 1.2}] $c1at [list [list $a [lindex $c1at 1]] [list $c [lindex $c1at 1]]]
+  note c1 "Q2 collector bar" TopMetal2 [expr {$d - $b + 1.2}] $c1at [list [list $a [lindex $c1at 1]] $c1at [list $c [lindex $c1at 1]]]
 
   # R1 from c1 to vcc_s1, right of Q2 and level with its collector strap
   set r1 [lindex [pick tap_stage1 {c1 vcc_s1 sub}] 0]
