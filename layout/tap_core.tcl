@@ -1361,7 +1361,18 @@ proc draw_core {} {
   # ports labelled over the blocks' own pins
   foreach name {rf_in b1 e1 vcas1 c1 vcc_s1} { port_at $name tap_stage1 }
   foreach name {b3 gnd_s2 vcas2 c2 out vfeed2 vcc_s2} { port_at $name tap_stage2 }
-  foreach name {iref vb1 vb3} { port_at $name tap_bias }
+  # vb1 and vb3 out on Metal4 to TopMetal2 pads at the bias edge, since their inductors and decaps attach there
+  set xedge [lindex [lindex [bpin tap_bias vcc] 1] 2]
+  foreach net {vb1 vb3} dx {7.0 12.0} {
+    lassign [bmid tap_bias $net] x y
+    up_to 1 4 $x $y
+    set xp [expr {$xedge + $dx}]
+    hwire m4 $y $x $xp 0.4
+    up_to 4 7 $xp $y
+    rect m7 [expr {$xp - 1.05}] [expr {$y - 1.05}] [expr {$xp + 1.05}] [expr {$y + 1.05}]
+    pin $net m7 [list [expr {$xp - 1.05}] [expr {$y - 1.05}] [expr {$xp + 1.05}] [expr {$y + 1.05}]]
+  }
+  port_at iref tap_bias
   foreach name {vdd_dig en_sense en_det en_dm test} { port_at $name tap_mux }
   port_at det_in tap_det
   port_at sub tap_mux
