@@ -26,7 +26,8 @@ build/xschem:
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/tap_core.toml
 	signoff run signoff/prism_tap.toml
 
 test: pytest signoff
@@ -48,10 +49,17 @@ datasheet:
 	python3 tools/plot_sparams.py build/signoff/prism_tap/spec/sp doc/sparams.png "signoff run, sp bench"
 
 # tap_core layout: kit PCells made from the netlist, then placed and wired by the Magic script
-.PHONY: layout layout-png
+.PHONY: layout layout-png routes
 LAYOUT_DEPS := layout/pcells.py layout/tap_core.tcl build/xschem/tap_core.spice
 
-layout: build/layout/tap_core.gds build/layout/tap_core.spice
+layout: build/layout/tap_core.gds build/layout/routes.inc
+
+# route straps from the drawn lengths; the sign-off compares them with spice/routes.inc
+build/layout/routes.inc: build/layout/tap_core.gds tools/routes.py
+	python3 tools/routes.py build/layout/routes.txt $@
+
+routes: build/layout/routes.inc
+	cp $< spice/routes.inc
 
 build/layout/tap_core.gds: $(LAYOUT_DEPS)
 	@mkdir -p build/layout/blocks
@@ -59,11 +67,6 @@ build/layout/tap_core.gds: $(LAYOUT_DEPS)
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -n sg13g2 -zz -r layout/pcells.py -rd netlist=build/xschem/tap_core.spice -rd out=build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/tap_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: magic wrote no $@"; exit 1; }
-
-# the schematic that LVS compares, without the wire-load estimates that the drawn core replaces
-build/layout/tap_core.spice: build/xschem/tap_core.spice
-	@mkdir -p build/layout
-	sed '/ cparasitic /d' $< > $@
 
 layout-png: build/layout/tap_core.gds
 	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $< doc/tap_core_layout.png

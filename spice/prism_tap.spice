@@ -11,7 +11,7 @@
 + lin={l_in_value} lp={l_p_value} ls={l_s_value} kx={k_is_value} lc2={l_c2_value} lout={l_out_value}
 + le1={l_e1_value}
 
-xcore rf_in_c b1_c vb1 c1_c vcc_s1 b3_c vb3 vcas1_c vcas2_c c2_c vcc_s2 vfeed2 o2_c rf_out vcc
+xcore rf_in_c b1_c vb1 c1_c vcc_s1 b3_c vb3 vcas1_c vcas2_c c2_c vcc_s2 vfeed2 o2_c det_c vcc
 + vdd_dig iref en_sense en_det en_dm test e1_c gnd_s2_c gnd_dc sub tap_core
 
 * routes inside tap_core from device terminal to pin, which extraction leaves out
@@ -25,6 +25,7 @@ xr_out o2 o2_c metal_strap l={route_out}
 xr_gnd_s2 gnd_s2 gnd_s2_c metal_strap l={route_gnd_s2}
 xr_vcas1 vcas1 vcas1_c metal_strap l={route_vcas1}
 xr_vcas2 vcas2 vcas2_c metal_strap l={route_vcas2}
+xr_det_in rf_out det_c metal_strap l={route_det_in}
 
 * input match, shunt half
 xl_in b1 vb1 gnd_in gnd_s1 ind4t l={lin}

@@ -31,6 +31,8 @@ PARAMETERS = [
     ("tap_stage2.C1", "side", 6e-6, 20e-6),
 ]
 
+SEARCHED = {name for name, _, _, _ in PARAMETERS}
+
 # targets over the sign-off corners, with the margin the schematic keeps for extraction
 TARGETS = {
     "s21_min_db": 16.3,       # slow_hot, the corner of least gain
@@ -174,19 +176,18 @@ def network_text(values):
     return "\n".join(lines) + "\n"
 
 
-CELLS = ROOT / "build/xschem"
+CORE = ROOT / "build/xschem/tap_core.spice"
 
 
 def cells_text(values):
     """The built netlists with the searched cap sides and resistor lengths put in."""
     text = ""
-    for cell in ("tap_core", "tap_decap"):
-        path = CELLS / f"{cell}.spice"
+    for path in (CORE, ROOT / "build/xschem/tap_decap.spice"):
         if not path.exists():
             sys.exit(f"size_network: {path} missing, run make netlist")
         text += path.read_text()
     for name, kind, _, _ in PARAMETERS:
-        if kind == "param":
+        if kind == "param" or name not in SEARCHED:
             continue
         cell, inst = name.split(".")
         block = re.search(rf"(\.subckt {cell} .*?\.ends)", text, re.S)
@@ -257,13 +258,13 @@ def cost(results):
 
 
 def to_unit(values):
-    return [math.log(values[n] / lo) / math.log(hi / lo) for n, _, lo, hi in PARAMETERS]
+    return [math.log(values[n] / lo) / math.log(hi / lo) for n, _, lo, hi in PARAMETERS if n in SEARCHED]
 
 
-def from_unit(x):
+def from_unit(x, fixed):
     """Values from the unit cube; drawn sizes go on a 10 nm grid."""
-    out = {}
-    for xi, (n, kind, lo, hi) in zip(x, PARAMETERS):
+    out = dict(fixed)
+    for xi, (n, kind, lo, hi) in zip(x, [p for p in PARAMETERS if p[0] in SEARCHED]):
         xi = min(1.0, max(0.0, xi))
         out[n] = lo * (hi / lo) ** xi
         if kind != "param":
@@ -331,15 +332,19 @@ def report(values, results):
 
 
 def main():
-    global CELLS
+    global CORE
     parser = argparse.ArgumentParser()
     parser.add_argument("--iterations", type=int, default=150, help="Nelder-Mead steps")
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--check", action="store_true", help="evaluate the present values only")
-    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cell netlists")
+    parser.add_argument("--core", type=Path, default=CORE, help="tap_core netlist, schematic or extracted")
+    parser.add_argument("--inductors-only", action="store_true",
+                        help="search the inductor models alone, with the drawn core as it is")
     parser.add_argument("--no-write", action="store_true", help="print the result only")
     args = parser.parse_args()
-    CELLS = args.cells
+    CORE = args.core
+    if args.inductors_only:
+        SEARCHED.difference_update(n for n, kind, _, _ in PARAMETERS if kind != "param")
 
     start = read_values()
     results = evaluate(start, "start", args.jobs)
@@ -353,13 +358,13 @@ def main():
     def f(x):
         count[0] += 1
         try:
-            return cost(evaluate(from_unit(x), f"step{count[0] % 2}", args.jobs))
+            return cost(evaluate(from_unit(x, start), f"step{count[0] % 2}", args.jobs))
         except RuntimeError as failure:
             print(failure)
             return 1e6
 
     best, score = nelder_mead(f, to_unit(start), 0.08, args.iterations)
-    values = from_unit(best)
+    values = from_unit(best, start)
     results = evaluate(values, "final", args.jobs)
     print(f"final cost {cost(results):.4f} after {count[0]} evaluations")
     report(values, results)

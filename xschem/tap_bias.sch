@@ -132,30 +132,6 @@ C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=vbdet}
 C {lab_pin.sym} 1820 30 0 1 {name=l61 lab=gnd_dc}
 C {lab_pin.sym} 1820 0 0 1 {name=l62 lab=sub}
 T {detector bias diode, one emitter like Qd} 1860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l63 lab=iref}
-C {lab_pin.sym} 0 430 0 0 {name=l64 lab=gnd_dc}
-T {iref line} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l65 lab=vb1}
-C {lab_pin.sym} 200 430 0 0 {name=l66 lab=gnd_dc}
-T {vb1 line to the L_in pin} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l67 lab=vb3}
-C {lab_pin.sym} 400 430 0 0 {name=l68 lab=gnd_dc}
-T {vb3 line to the secondary pin} 460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l69 lab=vcas1}
-C {lab_pin.sym} 600 430 0 0 {name=l70 lab=gnd_dc}
-T {vcas1 line} 660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l71 lab=vcas2}
-C {lab_pin.sym} 800 430 0 0 {name=l72 lab=gnd_dc}
-T {vcas2 line} 860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l73 lab=vbdet}
-C {lab_pin.sym} 1000 430 0 0 {name=l74 lab=gnd_dc}
-T {vbdet line to the detector} 1060 380 0 0 0.2 0.2 {}
 T {bias: Widlar npn mirror, pmos mirror, ballasted replicas} -200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -30 0 1 {name=l210 lab=pd2}

@@ -172,42 +172,14 @@ C {devices/lab_pin.sym} 1670 -170 1 0 {name=l39 sig_type=std_logic lab=test}
 N 1670 -220 1690 -220 {lab=vcc}
 C {devices/lab_pin.sym} 1690 -220 0 1 {name=l40 sig_type=std_logic lab=vcc}
 T {as Mtp_det} 1720 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -520 0 0 {name=Cw_mout
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 2000 -550 2000 -570 {lab=mout}
 C {devices/lab_pin.sym} 2000 -570 3 0 {name=l41 sig_type=std_logic lab=mout}
-N 2000 -490 2000 -470 {lab=gnd_dc}
 C {devices/lab_pin.sym} 2000 -470 1 0 {name=l42 sig_type=std_logic lab=gnd_dc}
-T {mirror output to the gate} 2070 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -320 0 0 {name=Cw_det
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 2000 -350 2000 -370 {lab=det}
 C {devices/lab_pin.sym} 2000 -370 3 0 {name=l43 sig_type=std_logic lab=det}
-N 2000 -290 2000 -270 {lab=gnd_dc}
 C {devices/lab_pin.sym} 2000 -270 1 0 {name=l44 sig_type=std_logic lab=gnd_dc}
-T {det from tap_det} 2070 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 -320 0 0 {name=Cw_dm
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 2200 -350 2200 -370 {lab=dm}
 C {devices/lab_pin.sym} 2200 -370 3 0 {name=l45 sig_type=std_logic lab=dm}
-N 2200 -290 2200 -270 {lab=gnd_dc}
 C {devices/lab_pin.sym} 2200 -270 1 0 {name=l46 sig_type=std_logic lab=gnd_dc}
-T {as Cw_det} 2270 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -120 0 0 {name=Cw_test
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 2000 -150 2000 -170 {lab=test}
 C {devices/lab_pin.sym} 2000 -170 3 0 {name=l47 sig_type=std_logic lab=test}
-N 2000 -90 2000 -70 {lab=gnd_dc}
 C {devices/lab_pin.sym} 2000 -70 1 0 {name=l48 sig_type=std_logic lab=gnd_dc}
-T {test runs to the pad} 2070 -80 0 0 0.2 0.2 {}
 T {level shifter, sense} 100 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 140 0 0 {name=Mip_sense
 l=0.13u
@@ -370,24 +342,10 @@ C {devices/lab_pin.sym} 1320 310 1 0 {name=l87 sig_type=std_logic lab=gnd_dc}
 N 1320 260 1340 260 {lab=sub}
 C {devices/lab_pin.sym} 1340 260 0 1 {name=l88 sig_type=std_logic lab=sub}
 T {as Mgpn_sense} 1370 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 140 0 0 {name=Cwp_sense
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 110 1600 90 {lab=gp_sense}
 C {devices/lab_pin.sym} 1600 90 3 0 {name=l89 sig_type=std_logic lab=gp_sense}
-N 1600 170 1600 190 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 190 1 0 {name=l90 sig_type=std_logic lab=gnd_dc}
-T {gate line to the TG} 1670 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=Cwn_sense
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 270 1600 250 {lab=gn_sense}
 C {devices/lab_pin.sym} 1600 250 3 0 {name=l91 sig_type=std_logic lab=gn_sense}
-N 1600 330 1600 350 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 350 1 0 {name=l92 sig_type=std_logic lab=gnd_dc}
-T {gate line to the TG} 1670 340 0 0 0.2 0.2 {}
 T {level shifter, det} 100 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=Mip_det
 l=0.13u
@@ -549,24 +507,10 @@ C {devices/lab_pin.sym} 1320 690 1 0 {name=l131 sig_type=std_logic lab=gnd_dc}
 N 1320 640 1340 640 {lab=sub}
 C {devices/lab_pin.sym} 1340 640 0 1 {name=l132 sig_type=std_logic lab=sub}
 T {as Mgnn_sense} 1370 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 520 0 0 {name=Cwp_det
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 490 1600 470 {lab=gp_det}
 C {devices/lab_pin.sym} 1600 470 3 0 {name=l133 sig_type=std_logic lab=gp_det}
-N 1600 550 1600 570 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 570 1 0 {name=l134 sig_type=std_logic lab=gnd_dc}
-T {as Cwp_sense} 1670 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 680 0 0 {name=Cwn_det
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 650 1600 630 {lab=gn_det}
 C {devices/lab_pin.sym} 1600 630 3 0 {name=l135 sig_type=std_logic lab=gn_det}
-N 1600 710 1600 730 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 730 1 0 {name=l136 sig_type=std_logic lab=gnd_dc}
-T {as Cwn_sense} 1670 720 0 0 0.2 0.2 {}
 T {level shifter, dm} 100 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=Mip_dm
 l=0.13u
@@ -728,24 +672,10 @@ C {devices/lab_pin.sym} 1320 1070 1 0 {name=l175 sig_type=std_logic lab=gnd_dc}
 N 1320 1020 1340 1020 {lab=sub}
 C {devices/lab_pin.sym} 1340 1020 0 1 {name=l176 sig_type=std_logic lab=sub}
 T {as Mgnn_sense} 1370 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=Cwp_dm
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 870 1600 850 {lab=gp_dm}
 C {devices/lab_pin.sym} 1600 850 3 0 {name=l177 sig_type=std_logic lab=gp_dm}
-N 1600 930 1600 950 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 950 1 0 {name=l178 sig_type=std_logic lab=gnd_dc}
-T {as Cwp_sense} 1670 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1060 0 0 {name=Cwn_dm
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 1600 1030 1600 1010 {lab=gn_dm}
 C {devices/lab_pin.sym} 1600 1010 3 0 {name=l179 sig_type=std_logic lab=gn_dm}
-N 1600 1090 1600 1110 {lab=gnd_dc}
 C {devices/lab_pin.sym} 1600 1110 1 0 {name=l180 sig_type=std_logic lab=gnd_dc}
-T {as Cwn_sense} 1670 1100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -700 0 1 {name=p0 lab=vcc}
 C {devices/iopin.sym} -300 -670 0 1 {name=p1 lab=vdd_dig}
 C {devices/ipin.sym} -300 -640 0 1 {name=p2 lab=sense1}

@@ -22,11 +22,7 @@ C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/rppd.sym} 720 -160 2 0 {name=R1 model=rppd w=6e-6 l=5.97u m=1 b=0 body=sub spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -140 180 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1600 -70 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1320 130 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 N -480 90 -300 90 {}
-N -140 210 -140 380 {}
 N -200 150 -200 260 {}
 N -200 260 -480 260 {}
 N -20 200 -20 150 {}
@@ -74,9 +70,7 @@ N 620 100 720 100 {}
 N 720 100 820 100 {}
 N 820 100 1020 100 {}
 N 1020 100 1220 100 {}
-N 1220 100 1320 100 {}
 C {lab_pin.sym} 160 100 0 0 {name=l8 lab=e2}
-N 1320 160 1320 380 {}
 C {lab_pin.sym} 720 0 0 1 {name=l9 lab=sub}
 N 720 30 720 100 {}
 N 680 0 -480 0 {}
@@ -86,7 +80,6 @@ N 720 -190 720 -260 {}
 N 720 -260 -480 -260 {}
 N 720 -100 1600 -100 {}
 N 1600 -100 1760 -100 {}
-N 1600 -40 1600 380 {}
 N -480 380 -140 380 {}
 N -140 380 20 380 {}
 N 20 380 220 380 {}
@@ -95,12 +88,9 @@ N 420 380 620 380 {}
 N 620 380 820 380 {}
 N 820 380 1020 380 {}
 N 1020 380 1220 380 {}
-N 1220 380 1320 380 {}
-N 1320 380 1600 380 {}
 T {input cascode} -480 -360 0 0 0.3 0.3 {}
 T {series half of the input match;
 sized by tools/size_network.py} -460 180 0 0 0.2 0.2 {}
-T {wire to the L_in pin} -125 215 0 0 0.2 0.2 {}
 T {Q1: six one-emitter units at 0.75 mA,
 so the two-unit replica matches by area} 220 400 0 0 0.2 0.2 {}
 T {current sense, a seventh unit, Ic1/6;
@@ -108,5 +98,3 @@ its collector sits on a pmos diode} -180 400 0 0 0.2 0.2 {}
 T {cascode, 6 emitters} 790 -10 0 0 0.2 0.2 {}
 T {damps the interstage primary;
 sized by tools/size_network.py} 750 -175 0 0 0.2 0.2 {}
-T {strap to the primary pin} 1615 -20 0 0 0.2 0.2 {}
-T {cascode strap over six units} 1335 170 0 0 0.2 0.2 {}

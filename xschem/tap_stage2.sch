@@ -43,10 +43,6 @@ C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/cap_cmim.sym} 3100 -50 0 1 {name=C1 model=cap_cmim w=6.47u l=6.47u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3200 -250 2 0 {name=R2 model=rppd w=30e-6 l=1.60e-6 m=1 b=0 body=sub spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -240 180 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2780 -50 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2520 130 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3240 70 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
 N 20 230 20 255 {}
 N 20 255 20 280 {}
 C {lab_pin.sym} 20 255 0 1 {name=l1 lab=e5}
@@ -137,7 +133,6 @@ N 1820 170 1820 100 {}
 N 2020 170 2020 100 {}
 N 2220 170 2220 100 {}
 N 2420 170 2420 100 {}
-N -240 210 -240 420 {}
 N -480 150 -240 150 {}
 N -240 150 -20 150 {}
 N -20 150 180 150 {}
@@ -168,9 +163,7 @@ N 1620 100 1820 100 {}
 N 1820 100 2020 100 {}
 N 2020 100 2220 100 {}
 N 2220 100 2420 100 {}
-N 2420 100 2520 100 {}
 C {lab_pin.sym} 160 100 0 0 {name=l27 lab=e4}
-N 2520 160 2520 420 {}
 C {lab_pin.sym} 1120 0 0 1 {name=l28 lab=sub}
 N 1120 30 1120 100 {}
 N 1120 -30 1120 -80 {}
@@ -192,13 +185,11 @@ N 1120 -80 1320 -80 {}
 N 1320 -80 2660 -80 {}
 N 2660 -80 2780 -80 {}
 N 2780 -80 3100 -80 {}
-N 2780 -20 2780 420 {}
 N 2660 -80 2660 -150 {}
 N 2660 -150 3380 -150 {}
 N 3100 -20 3100 40 {}
 N 3100 40 3240 40 {}
 N 3240 40 3380 40 {}
-N 3240 100 3240 420 {}
 N 3200 -220 3200 -200 {}
 N 3200 -200 3380 -200 {}
 N 3200 -280 3200 -310 {}
@@ -217,9 +208,6 @@ N 1620 420 1820 420 {}
 N 1820 420 2020 420 {}
 N 2020 420 2220 420 {}
 N 2220 420 2420 420 {}
-N 2420 420 2520 420 {}
-N 2520 420 2780 420 {}
-N 2780 420 3240 420 {}
 T {output cascode} -480 -410 0 0 0.3 0.3 {}
 T {Q3: twelve one-emitter units at 0.75 mA,
 each on its own 82 ohm emitter resistor} 220 440 0 0 0.2 0.2 {}
@@ -230,7 +218,3 @@ T {cascode, two devices of 6 emitters} 1390 -10 0 0 0.2 0.2 {}
 T {series C_out; sized by tools/size_network.py} 3115 0 0 0 0.2 0.2 {}
 T {16 ohm feed: drops 0.15 V at 9 mA, so Q4 rests
 near 0.8 V; 30 um wide for the current} 3230 -275 0 0 0.2 0.2 {}
-T {wire to the secondary pin} -225 215 0 0 0.2 0.2 {}
-T {strap to the L_c2 pin} 2795 -10 0 0 0.2 0.2 {}
-T {cascode strap over twelve units} 2535 170 0 0 0.2 0.2 {}
-T {wire to the L_out pin} 3255 110 0 0 0.2 0.2 {}
