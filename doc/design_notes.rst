@@ -167,6 +167,58 @@ ground tap by 3.4 mV over the bias ground, a 13% current error that no layout wo
 Fix. A strap now takes its loss as a shunt resistor across the inductance (the same Q of 10
 at 60 GHz) and a DC resistance of wide top metal, about 20 mohm for 15 pH.
 
+Layout of tap_core
+------------------
+
+tap_core is drawn by ``layout/tap_core.tcl``, one Magic script with a subcell for each block,
+from kit PCells that ``layout/pcells.py`` makes one at a time in KLayout from the schematic
+netlist. Each failure below was shown by ``signoff run --only drc,lvs`` on a block or on the
+whole core, and each fix is in the script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - failure
+     - cause and fix
+   * - pSD.b between npn13G2 cells
+     - A 7.0 um pitch left a 0.30 um pSD gap. The cells abut at 6.7 um.
+   * - Metal2 to Metal5 minimum area
+     - Single-cut via pads of 0.32 um square are under 0.144 um². Pads are at least 0.4 um.
+   * - MIM.f on the detector filter caps
+     - 1.14 um square is 1.2996 um², under 1.30 um². The PCell is drawn at 1.145 um, 0.9% more
+       area, inside LVS's 1%.
+   * - TM1.a on the 2.26 um coupling caps
+     - The cap's own top plate is too narrow. Every top plate gets a 1.64 um TopMetal1 strap.
+   * - Cnt.d at the poly contact rows
+     - Magic puts contact cuts on a fixed grid, flush with the row's edge. Poly and metal now
+       extend 0.08 and 0.06 um beyond the row.
+   * - lv pmos extracted as a pnp
+     - An ntap's buried layer within 1.05 um of the p+ area. The tie is placed 1.1 um away.
+   * - NBL.b in the mux
+     - Magic writes a buried layer under every tied n-well, and two wells were 0.96 um apart.
+       The mirror row moved up.
+   * - open resistor end in LVS
+     - 1.8 um TopVia2 boxes held no cut. TopVia2 boxes are 2.1 um and TopVia1 boxes 0.72 um.
+   * - LVS refused ideal elements
+     - The schematic's cparasitic wire loads. They are removed from the drawn cells, whose
+       wiring now comes from extraction.
+   * - device count mismatch after the bias change
+     - Every pmos gate was on one strap. The pmos row and its gate tracks now come from the
+       netlist, so the stage-2 branch (Q8, M5, pd2) needed no edit.
+   * - det_in shorted to gnd_dc, vcc_s2 to vfeed2, e4 to vcas2
+     - A ground drop crossed the det_in strap, R2's side pads reached the other contact bar,
+       and the vcas2 via stack sat on the e4 bar. Each was rerouted.
+   * - TM1.b notch after C_out grew
+     - The bridge was narrower than the new top plate. It is now as wide as the plate.
+   * - detector dummies of two emitters
+     - The tie strip fell between the emitter fingers. It now lands on the first emitter.
+
+The route lengths from each device terminal to its pin are written by the script to
+``build/layout/routes.txt``, and ``tools/routes.py`` turns them into the straps of
+``spice/routes.inc`` (``make routes``). The sign-off rebuilds that file and compares it with
+the committed one.
+
 CPU time of the benches
 -----------------------
 
