@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test pytest signoff clean testpath datasheet size
+.PHONY: all netlist test pytest signoff clean testpath datasheet size size-extracted
 
 all: netlist
 
@@ -38,6 +38,11 @@ clean:
 # network search over the corners; rewrites spice/network.inc and the stage cap and resistor sizes
 size: netlist
 	python3 tools/size_network.py
+
+# the same search over the inductor models alone, around the extracted core as drawn
+size-extracted: netlist layout
+	signoff extract signoff/tap_core.toml tap_core
+	python3 tools/size_network.py --inductors-only --core build/extracted/tap_core.spice
 
 # block testbench of the detector and mux at typical, outside the sign-off
 testpath: netlist

@@ -30,20 +30,25 @@ fix, and the CPU time of each bench).
 |---|---|---|
 | `ind4t`, `xfmr4t` | SPICE models (`spice/`) | shielded inductor and interstage transformer, Q of 12 at 60 GHz |
 | `tap_decap` | xschem | four cap_cmim units, each behind its own access inductance, resonant near 60 GHz |
-| `tap_stage1` | xschem | Q1/Q2 cascode (6 emitters, 4.5 mA), series C_in, one-emitter sense device |
-| `tap_stage2` | xschem | Q3/Q4 cascode (12 emitters, 9 mA), series C_out, one-emitter sense device |
-| `tap_bias` | xschem | 100 uA reference, Widlar npn mirror (current rising with temperature), pmos mirror, ballasted replicas |
+| `tap_stage1` | xschem | Q1 of six one-emitter units and Q2 of 6 emitters at 4.5 mA, series C_in, one-unit sense device; its emitters reach the 22 pH degeneration inductor outside the core through pin e1 |
+| `tap_stage2` | xschem | Q3 of twelve one-emitter units, each on an 82 ohm emitter rppd, and Q4 of two 6-emitter devices at 9 mA; series C_out; base stopper and local bypass at Q4; one-unit sense device |
+| `tap_bias` | xschem | 100 uA reference, Widlar npn mirror for stage 1 (current rising with temperature), a plain copy of the reference for stage 2, pmos mirrors, ballasted two-unit replicas |
 | `tap_det` | xschem | Qd and its dummy Qdm, cap_cmim divider, rppd loads, 500 MHz output pole |
 | `tap_mux` | xschem | sense mirror to (Ic1 + Ic3)/100, three hv transmission gates, three level shifters |
-| `tap_core` | xschem | the five blocks above |
+| `tap_core` | xschem, Magic layout (`layout/`) | the five blocks above, drawn as one cell, with every port a pin on metal |
 | `prism_tap` | SPICE (`spice/prism_tap.spice`) | tap_core, every inductor, every decap and the ground-return network |
 
 ## Results
 
-Every figure below is from the schematic: transistors with the kit's junction-area estimates
-and wire loads, the passives as models. Nothing is drawn or extracted yet. The table and the
-plot are written by `make datasheet` from the last full sign-off run; the S-parameters at the
-four corners are from its `sp` bench.
+tap_core is drawn (`layout/tap_core.tcl`), passes DRC and LVS, and every bench of
+`signoff/prism_tap.toml` simulates its extracted netlist (Magic, capacitance only) inside the
+inductor, decap and ground-return models, with the route inductance of each RF, emitter and
+ground-tap route as a strap from its drawn length. The last column of the table says, for each
+row, which view of tap_core was simulated. The passives are models in every view. The table and
+the S-parameter plot are written by `make datasheet` from the last full sign-off run, and the
+S-parameters at the four corners are from its `sp` bench.
+
+![tap_core as drawn](doc/tap_core_layout.png)
 
 ![S21 and S11 at the four corners](doc/sparams.png)
 
@@ -78,14 +83,16 @@ From `signoff run signoff/prism_tap.toml`. Each cell is the worst value at that 
 
 ## Not built yet
 
-The Python model (gain, match, noise, compression and detector transfer), the test-mode logic
-tap_ctrl, the drawn and extracted tap_core and the four planted faults are not built yet. Until
-tap_ctrl exists, prism_tap takes the three enables en_sense, en_det and en_dm as pins in place
-of clk, rst_n, test_en and sel. Each open item stands in `signoff/pending` with its reason.
+The Python model (gain, match, noise, compression and detector transfer) and the test-mode
+logic tap_ctrl are not built yet, and with them the input P1dB and IIP3 rows, the model's
+agreement with the transistors, the mode-change bench and the planted model and logic faults.
+Until tap_ctrl exists, prism_tap takes the three enables en_sense, en_det and en_dm as pins in
+place of clk, rst_n, test_en and sel. The `compress` row stands for the input P1dB on
+transistors until then. Each open item stands in `signoff/pending` with its reason.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3.11 and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, KLayout, Magic, Python 3.11 and
 `signoff`, the sign-off command installed on the design machines. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the
 pending list (`signoff/pending`), which is printed at the end of CI.
@@ -105,7 +112,18 @@ Refresh the results table and the plot after a full run:
 
 One bench at one corner while designing:
 
-    make netlist && signoff sim signoff/prism_tap.toml sp --corner tt
+    make netlist layout && signoff sim signoff/prism_tap.toml sp --corner tt
+
+Draw and check tap_core alone, and refresh its layout plot:
+
+    make layout && signoff run signoff/tap_core.toml
+    make layout-png
+
+After a layout change, write the route straps from the drawn lengths; after a circuit or route
+change, search the inductor values again on the extracted core:
+
+    make routes
+    make size-extracted
 
 The tester procedure is in `prism_tap/tester.py`. It takes the det and dm readings at the test
 pin with the RF off and on, the supply and the die temperature, and returns the gain.
