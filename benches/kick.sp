@@ -32,12 +32,14 @@ xdut rf_in rf_out vcc vdd_dig 0 sub iref en_sense en_det en_dm test prism_tap
 
 .options method=gear
 .control
-save v(rf_out) v(rf_in) v(xdut.c1) v(xdut.b3) v(xdut.xcore.x2.e4) v(xdut.vcas2)
+save v(rf_out) v(rf_in) v(xdut.c1) v(xdut.b3) v(xdut.xcore.x2_e4) v(xdut.vcas2)
 
-* a step of 0.5 ps resolves ringing up to well above 120 GHz
-tran 0.5p 1.5n 0 0.5p
+* a step of 1 ps still gives eight points a period at 120 GHz
+tran 1p 1.5n 0 1p
 
 * early and late swing at the ports and behind the cascodes
+* The drawn core is extracted flat, so the stage-2 emitter e4 is x2_e4 there (x2.e4 in the
+* schematic view, which this probe does not reach).
 meas tran early_out pp v(rf_out) from=0.1n to=0.3n
 meas tran late_out pp v(rf_out) from=1.3n to=1.5n
 meas tran early_in pp v(rf_in) from=0.1n to=0.3n
@@ -46,8 +48,8 @@ meas tran early_c1 pp v(xdut.c1) from=0.1n to=0.3n
 meas tran late_c1 pp v(xdut.c1) from=1.3n to=1.5n
 meas tran early_b3 pp v(xdut.b3) from=0.1n to=0.3n
 meas tran late_b3 pp v(xdut.b3) from=1.3n to=1.5n
-meas tran early_e4 pp v(xdut.xcore.x2.e4) from=0.1n to=0.3n
-meas tran late_e4 pp v(xdut.xcore.x2.e4) from=1.3n to=1.5n
+meas tran early_e4 pp v(xdut.xcore.x2_e4) from=0.1n to=0.3n
+meas tran late_e4 pp v(xdut.xcore.x2_e4) from=1.3n to=1.5n
 meas tran early_vcas2 pp v(xdut.vcas2) from=0.1n to=0.3n
 meas tran late_vcas2 pp v(xdut.vcas2) from=1.3n to=1.5n
 
