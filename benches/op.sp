@@ -52,32 +52,34 @@ foreach sel 3 1 2 0
   tran 0.4p 0.6n 0 0.4p
 
   * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q8, then Qd and Qdm
+  * Inner nets go by their names in the extracted core (x1_e2 for x1.e2), which every
+  * sign-off run simulates; signoff does not rename probes below the nested xcore.
   let vq = 0
-  let each = vecmax(v(xdut.xcore.x1.e2) - v(xdut.e1_c))
+  let each = vecmax(v(xdut.xcore.x1_e2) - v(xdut.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c1_c) - v(xdut.xcore.x1.e2))
+  let each = vecmax(v(xdut.c1_c) - v(xdut.xcore.x1_e2))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.sense1) - v(xdut.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x2.e4) - v(xdut.gnd_s2_c))
+  let each = vecmax(v(xdut.xcore.x2_e4) - v(xdut.gnd_s2_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c2_c) - v(xdut.xcore.x2.e4))
+  let each = vecmax(v(xdut.c2_c) - v(xdut.xcore.x2_e4))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.sense2) - v(xdut.gnd_s2_c))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(iref) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.pd) - v(xdut.xcore.x3.e2))
+  let each = vecmax(v(xdut.xcore.x3_pd) - v(xdut.xcore.x3_e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n4) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xcore.x3_n4) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n5) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xcore.x3_n5) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n1) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xcore.x3_n1) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.n3) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xcore.x3_n3) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3.pd2) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xcore.x3_pd2) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xcore.vbdet) - v(xdut.gnd_dc))
   let vq = each gt vq ? each : vq

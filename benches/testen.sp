@@ -32,9 +32,10 @@ set s21_idle_s = "$&s21_idle"
 
 alter vet dc=$vdig_s
 op
-let gate_sense_v = v(xdut.xcore.x5.gn_sense)
-let gate_det_v = v(xdut.xcore.x5.gn_det)
-let gate_dm_v = v(xdut.xcore.x5.gn_dm)
+* gate nets by their names in the extracted core
+let gate_sense_v = v(xdut.xcore.x5_gn_sense)
+let gate_det_v = v(xdut.xcore.x5_gn_det)
+let gate_dm_v = v(xdut.xcore.x5_gn_dm)
 let vcc_v = v(vcc)
 print gate_sense_v gate_det_v gate_dm_v
 

@@ -133,12 +133,23 @@ netlists at the four sign-off corners (the search runs come from ``tools/size_ne
    Stage 1 keeps the Widlar current. With a load-line target at c2 (``|v(c2)/v(rf_out)|``
    under 1.15) in the search, the gain drop is 0.59, 0.48, 0.60 and 0.59 dB.
 
+6. With tap_core drawn, extracted and given its route straps from the drawn lengths (b1, b3
+   and gnd_s2 near 11 pH each, vcas2 17 pH), S21 fell to 17.4 dB at tt and 13.7 dB at
+   slow_hot, with 2.4 dB of ripple. The inductor models alone were searched again around the
+   extracted core (``make size-extracted``), keeping the drawn C_in, C_out and damping. The
+   emitter inductor fell to 7 pH, since the e1 route adds 7 pH of its own. The extracted core
+   then gives 19.5, 16.0, 18.7 and 22.2 dB at tt, slow_hot, slow_cold and fast_cold, and a
+   gain drop of 0.36, 0.33, 0.38 and 0.38 dB (scratch runs of ``sp`` and ``compress`` on the
+   extracted netlist).
+
 The network values in ``spice/network.inc`` and the C_in, C_out and primary damping sizes in
 the stage schematics are written by ``make size``, which runs ``tools/size_network.py``: a
 Nelder-Mead search of 150 steps over the ``sp`` deck at the four corners and ``.noise`` at
 slow_hot, against the targets of the plan's budget with margin (S21 of 16.3 to 22 dB, ripple
 2 dB, S11 -10.5 dB, K 1.3, NF 5.6 dB, the c1 gain and the c2 load line). It took about 10
-minutes on 5 cores.
+minutes on 5 cores on the schematic. ``make size-extracted`` runs the same search over the
+inductor values alone on the netlist that ``signoff extract`` writes; it took about 35 minutes
+on 5 cores shared with other runs, because each extracted run is slower.
 
 Mismatch of the bias replicas
 -----------------------------
@@ -218,6 +229,32 @@ The route lengths from each device terminal to its pin are written by the script
 ``build/layout/routes.txt``, and ``tools/routes.py`` turns them into the straps of
 ``spice/routes.inc`` (``make routes``). The sign-off rebuilds that file and compares it with
 the committed one.
+
+Planted circuit fault hidden by the drawn core
+----------------------------------------------
+
+Cause. The first planted circuit fault left the stage-2 base stopper out of the schematic,
+which ``k`` caught while the schematic was simulated. Once tap_core had its layout, every
+bench simulated the extraction of the unchanged layout, so the patch moved nothing, and
+rebuilding the layout from the patched netlist stopped the Magic script, which places Rb4
+(``signoff run --only faults``, and ``make layout`` on a patched copy).
+
+Fix. The fault is now a slip in the hand-written top level that the drawn core does not
+hide: the three vcas2 decaps returned to the stage-1 ground tap, as if copied from the vcas1
+line. K falls to 0.84 at tt and 0.25 at fast_cold (scratch ``sp`` runs on the extracted core),
+so ``k`` catches it.
+
+Probes of inner nets in the extracted core
+------------------------------------------
+
+Cause. The extracted netlist is flat, with x1.e2 named x1_e2, and signoff renames probes of
+inner nets only for a cell instanced by the deck itself. The benches reach tap_core through
+prism_tap (xdut.xcore), so ``op`` and ``testen`` stopped on their first inner probe and the
+power, vce and sense rows were not measured.
+
+Fix. ``op``, ``testen`` and ``kick`` probe inner nets by their extracted names
+(v(xdut.xcore.x1_e2)). Every sign-off run simulates the extracted core, and a run of these
+benches with ``--schematic`` would need the dotted names back.
 
 CPU time of the benches
 -----------------------
