@@ -82,8 +82,8 @@ print dm_on_v
 
 * pin time constant with det selected
 * The pin sees the detector load and the gate's on-resistance into its whole capacitance.
-* On the schematic that is about 4 ns at tt, slow_hot and fast_cold and 7 ns at slow_cold,
-* where the gate's resistance is highest.
+* On the drawn core that is about 4 ns at tt and slow_hot, 3 ns at fast_cold and 7 ns at
+* slow_cold, where the gate's resistance is highest.
 alter @vrf[acmag] = 0
 alter @iprobe[acmag] = 1
 ac lin 1 100e3 100e3

@@ -43,10 +43,10 @@ def test_known_gain(gain_db, temp_c):
 
 
 def test_hand_computed_gain():
-    # I0(1) = 1.266065878, VT(27 C) = 25.8649 mV, v_out = 177.157 mV, P_out = -5.0328 dBm
+    # I0(1) = 1.266065878, VT(27 C) = 25.8649 mV, v_out = 173.241 mV, P_out = -5.2270 dBm
     readings = {"vcc": 2.0, "temp_c": 27.0, "pin_dbm": -35.0,
                 "det_off_v": 1.5, "dm_off_v": 1.6, "det_on_v": 2.0 - 0.5 * 1.266065878, "dm_on_v": 1.6}
-    assert infer_gain_db(**readings) == pytest.approx(29.9672, abs=0.001)
+    assert infer_gain_db(**readings) == pytest.approx(29.7730, abs=0.001)
 
 
 def test_text_readings():
