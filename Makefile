@@ -57,7 +57,13 @@ datasheet:
 .PHONY: layout layout-png routes
 LAYOUT_DEPS := layout/pcells.py layout/tap_core.tcl build/xschem/tap_core.spice
 
-layout: build/layout/tap_core.gds build/layout/routes.inc
+layout: build/layout/tap_core.gds build/layout/routes.inc build/extracted/tap_core_merged.spice
+
+# the extracted tap_core that the sign-off simulates: Magic's netlist, with the fingers of
+# each MOS merged into one instance, which runs about four times faster
+build/extracted/tap_core_merged.spice: build/layout/tap_core.gds tools/merge_fingers.py
+	signoff extract signoff/tap_core.toml tap_core
+	python3 tools/merge_fingers.py build/extracted/tap_core.spice $@
 
 # route straps from the drawn lengths; the sign-off compares them with spice/routes.inc
 build/layout/routes.inc: build/layout/tap_core.gds tools/routes.py
