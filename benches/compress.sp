@@ -5,8 +5,7 @@ ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+.include benches/testpin.inc
 
 * -22 dBm available from the 50 ohm source, full amplitude from t = 0
 .param tone_v = {sqrt(8*50*10**(-2.2-3))}

@@ -22,13 +22,12 @@ rdig dig vdd_dig 1
 iref sup iref 100u
 riref sup iref 10meg
 
-* enables low through 1 kohm, test pin on a high-impedance meter, RF ports in 50 ohm
+* enables low through 1 kohm, test pin with its pad, ESD diodes and tester, RF ports in 50 ohm
 ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+.include benches/testpin.inc
 rsrc rf_in 0 50
 rload rf_out 0 50
 

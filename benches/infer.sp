@@ -9,20 +9,8 @@ ren1 es en_sense 1k
 ren2 et en_det 1k
 ren3 em en_dm 1k
 
-* test pin: pad, ESD diodes and the tester
-* The kit's bondpad model is an empty placeholder, so cpad carries the pad's own 72 fF
-* (the default 80 um octagon, Metal3 to TopMetal2, from the kit's extraction table).
-xpad test bondpad
-cpad test 0 72f
-xesd_vdd vcc test 0 diodevdd_2kv
-xesd_vss vcc test 0 diodevss_2kv
-
-* The tester reads the pin with a DC voltmeter channel of 10 Mohm through its probe needle.
-* The needle and the probe-card trace up to the channel relay are about 0.3 pF. The cable
-* and channel behind the relay add tens of pF, but they only slow a settling that the tester
-* waits out for milliseconds and leave the settled reading unchanged, so they are left out.
-rtester test 0 10meg
-ctester test 0 0.3p
+* test pin with its pad, ESD diodes and the tester
+.include benches/testpin.inc
 
 * ac current into the pin, used only to measure its time constant
 iprobe 0 test dc 0 ac 0

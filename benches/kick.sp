@@ -10,13 +10,8 @@ ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
 
-* test pin loaded as in infer: pad, ESD diodes, tester channel and probe
-xpad test bondpad
-cpad test 0 72f
-xesd_vdd vcc test 0 diodevdd_2kv
-xesd_vss vcc test 0 diodevss_2kv
-rtester test 0 10meg
-ctester test 0 0.3p
+* test pin with its pad, ESD diodes and the tester
+.include benches/testpin.inc
 
 * substrate tie kicked by 50 mV, reaching every collector through its junction
 vsub subk 0 pulse(0 50m 50p 1p 1p 2p 1)

@@ -5,8 +5,7 @@ ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+.include benches/testpin.inc
 
 * source resistor at the standard 290 K, load kept noiseless so the figure is the amplifier's own
 vsrc src 0 dc 0 ac 1

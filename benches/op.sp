@@ -9,9 +9,8 @@ ren1 es en_sense 1k
 ren2 et en_det 1k
 ren3 em en_dm 1k
 
-* test pin: a high-impedance meter, or forced to 1.0 V for the current reading
-rtest test 0 1meg
-ctest test 0 100f
+* test pin with its pad, ESD diodes and tester, forced to 1.0 V for the current reading
+.include benches/testpin.inc
 rforce test force 1g
 vforce force 0 1.0
 

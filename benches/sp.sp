@@ -1,13 +1,12 @@
 prism-tap sp: S-parameters from 1 to 120 GHz through 50 ohm ports
 .include benches/supplies.inc
 
-* test path off, enables low through 1 kohm, test pin on a high-impedance meter
+* test path off, enables low through 1 kohm, test pin with its pad, ESD diodes and tester
 ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
+.include benches/testpin.inc
 
 xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -9,13 +9,8 @@ ren1 es en_sense 1k
 ren2 et en_det 1k
 ren3 em en_dm 1k
 
-* test pin loaded as in infer: pad, ESD diodes, tester channel and probe
-xpad test bondpad
-cpad test 0 72f
-xesd_vdd vcc test 0 diodevdd_2kv
-xesd_vss vcc test 0 diodevss_2kv
-rtester test 0 10meg
-ctester test 0 0.3p
+* test pin with its pad, ESD diodes and the tester
+.include benches/testpin.inc
 
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
