@@ -1,12 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first schematic, with its cause and its fix.
-Figures name the run that made them. Every figure here is from the schematic (transistors with
-junction areas and estimated wire loads, passives as models); nothing is drawn yet. The MOS
-junction areas are the kit's own: its sg13_lv and sg13_hv subcircuits compute as, ad, ps and pd
-from w and ng when as is left at zero, so the schematics leave them out. Long nets carry the
-kit's cparasitic wire loads.
+Each entry is a failure met while building the design, with its cause and its fix. Figures
+name the run that made them and say which view of tap_core it simulated. Until tap_core was
+drawn, every run used the schematic: transistors with the kit's junction areas (its sg13_lv and
+sg13_hv subcircuits compute as, ad, ps and pd from w and ng when as is left at zero) and
+cparasitic wire loads on the long nets, with the passives as models. Since it is drawn, the
+sign-off simulates the extracted core (capacitance only) with the route straps from the drawn
+lengths, and the wire loads are gone from the cells.
 
 Shared ground return made the two stages oscillate near 40 GHz
 --------------------------------------------------------------
@@ -78,22 +79,45 @@ its collector-voltage dependence. A lone npn13G2 driven at its base gives 0.63 o
 I0(u) - 1 for the same reason.
 
 Fix. The tester's constant is the effective coupling from rf_out to an ideal square-law
-junction, taken from the whole amplifier at tt (``infer`` at tt): the cap divider's 0.239
-times the detector's own factor. What is left over the corners is printed by ``infer`` as
-``gain_error_db``. Halving Id0 would halve the emitter-resistance loss, but it doubles the load
-resistance and the test-pin settling time, which the 15 ns transient cannot afford.
+junction, taken from the whole amplifier at tt, the cap divider times the detector's own
+factor. The first schematic gave 0.178. What is left over the corners is printed by ``infer``
+as ``gain_error_db``. The second detector (below) has two emitters at 200 uA, which keeps 75%
+of u against 67% for one emitter at that current, and its constant is 0.1493 from ``infer`` at
+tt on the drawn core (the schematic gave 0.1576, because extraction adds about 4 fF at Qd's
+base).
 
-Test-pin settling inside the 15 ns transient
---------------------------------------------
+Test-pin settling with the pin loaded as on the tester
+------------------------------------------------------
 
-Cause. The test pin is the detector's 9 kohm load behind a transmission gate into the pin and
-meter capacitance, a time constant of about 2.1 ns. Reading det first and dm second inside one
-15 ns transient left each reading 1 to 2 mV short of its final value, against a det step of
-about 40 mV at -35 dBm.
+Cause. The first ``infer`` loaded the pin with 100 fF and read det and dm inside one 15 ns
+transient. With the pad (72 fF, stated in ``benches/testpin.inc`` because the kit's bondpad
+model is empty), the kit's diodevdd_2kv and diodevss_2kv and 0.3 pF of probe needle and trace,
+the pin holds about 0.53 pF, and the 9 kohm detector load gave 6.5 to 6.7 ns. Five of those per
+reading cost 102 s of CPU at tt and 131 s at slow_hot on the schematic (scratch copies).
 
-Fix. ``infer`` selects dm from the operating point, where it is already settled, reads it at
-0.9 to 1.4 ns, then selects det after a break-before-make gap and reads it at 14.4 to 14.9 ns,
-more than six time constants later. The RF-off run reads the same way.
+Fix. The loads are 4.5 kohm and Qd and Qdm have two emitters at 200 uA, so the drop stays at
+0.9 V. The RF-off readings come from two operating points, each with its own selection. The
+RF-on run selects det only, measures the pin's time constant with a 100 kHz probe first
+(detector load and gate resistance into the whole pin capacitance), and lasts five of them
+plus 0.5 ns of averaging. dm is taken from the RF-off reading, and the deselected dm node is
+watched during the tone so that the post script can fail the run if the tone moved it by more
+than 0.1 dB of gain (it moves it by 0.02 to 0.04 dB). The pin settles with 3.1 to 4.0 ns at
+tt, slow_hot and fast_cold and 7.3 ns at slow_cold, where the det gate's on-resistance reaches
+10.3 kohm. Wider det and dm gates in tap_mux would shorten the slow_cold run; that is not done.
+
+Drawn-core CPU time of the infer bench
+--------------------------------------
+
+Cause. Magic's netlist lists each MOS finger as its own device, 283 of them against the
+schematic's 45, and one ``infer`` run at slow_hot took 323 s of CPU against 80 s on the
+schematic (ngspice alone on the run folder's deck), about 90 CPU minutes for the 16 runs.
+
+Fix. ``tools/merge_fingers.py`` merges the fingers of each device (same gate, bulk, model and
+length between the same two nets) into one instance with the summed width, junction areas
+and perimeters and ng set to the finger count, and the sign-off simulates that netlist
+(``extracted`` key of tap_core). Every capacitance and every other device stays as
+extracted. The merged run at slow_hot takes 121 s, and it reads det 30 uV and S21 0.02 dB
+away from the unmerged one.
 
 Early compression and a 12.5 dB gain spread
 --------------------------------------------

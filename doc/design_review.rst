@@ -28,7 +28,7 @@ list of the sign-off (``signoff/pending``) and says so here.
      - An hv pmos with its n-well on ``sub`` forward-biases the well by the whole supply.
      - high
      - Every sg13_hv pmos body is on vcc. nmos bodies and npn substrate pins are on ``sub``.
-     - ``op``: ``power_mw`` at tt. LVS of tap_core is not built yet (pending).
+     - ``op``: ``power_mw`` at tt; LVS of tap_core (``signoff run signoff/tap_core.toml``)
    * - R3
      - Detector pair mismatch (about 14% sigma) is a gain error of 1.0 to 1.4 dB.
      - high
@@ -43,8 +43,10 @@ list of the sign-off (``signoff/pending``) and says so here.
    * - R5
      - A 4.5 mA output stage compresses near -25 dBm input at fast_cold.
      - high
-     - The output stage runs at 9 mA (Q3 and Q4 of 12 emitters).
-     - ``p1db`` needs the model, which is not built yet (pending)
+     - The output stage runs at 9 mA (twelve Q3 units and two 6-emitter Q4 devices), from a
+       bias that does not fall at cold, with emitter degeneration and the 50 ohm load as the
+       only real part of its load line.
+     - ``compress`` at every corner on the extracted core; ``p1db`` needs the model (pending)
    * - R6
      - The RF swing lifts the top cascode over 1.5 V at fast_cold.
      - high
@@ -55,14 +57,16 @@ list of the sign-off (``signoff/pending``) and says so here.
    * - R7
      - Stagger tuning set at tt alone gives 3.1 dB ripple under a common 6% shift.
      - medium
-     - The network was sized against tt, slow_hot and fast_cold together, with damping
-       resistors across the primary and across L_c2.
-     - ``sp``: ``ripple_db`` at every corner
+     - The networks are sized by ``tools/size_network.py`` against the four corners together,
+       with damping across the interstage primary only; the crossings of the capacitor and HBT
+       corners were run once before layout (design notes).
+     - ``sp``: ``ripple_db`` at every corner, extracted
    * - R8
      - Stepping tap_ctrl through four readings at 0.4 ps costs 4 to 7 CPU minutes a run.
      - medium
-     - ``infer`` drives the enables statically and reads det then dm in one RF-on transient of
-       15 ns. Planted faults aim at short benches.
+     - ``infer`` drives the enables statically, takes the RF-off readings from operating points
+       and runs one RF-on transient of five pin time constants. Planted faults aim at ``sp``.
+       The extracted core is simulated with its MOS fingers merged.
      - CPU time of each bench in the design notes
    * - R9
      - An .sp analysis has no clock, so an enabled run could equal a disabled one.
@@ -74,18 +78,17 @@ list of the sign-off (``signoff/pending``) and says so here.
      - The RF rows are judged on the schematic only, so wiring capacitance at b3 and c2 could
        detune both tanks unseen.
      - high
-     - Not built yet. The benches instantiate ``tap_core`` through ``prism_tap``, so once its
-       layout is given every RF bench runs the extracted core inside the inductor, decap and
-       ground models.
-     - pending: the drawn tap_core and the extracted rows
+     - tap_core is drawn, passes DRC and LVS, and every bench runs its extraction inside the
+       inductor, decap and ground models, with the route straps from the drawn lengths.
+     - every row of ``signoff run signoff/prism_tap.toml``; ``signoff run signoff/tap_core.toml``
    * - S2
      - At fast_cold the output stage cannot deliver the power for -22 dBm input P1dB within
        1.5 V of Vce.
      - high
      - The stage-2 feed resistor, vcas2 at vcc - 50 mV and a load line near 50 ohm give Q4 about
-       0.7 V of swing under 1.5 V, and the Widlar bias current rises with temperature, which
-       narrows the gain spread. Whether P1dB reaches -22 dBm needs the model.
-     - ``op`` (Vce under the tone); ``p1db`` pending with the model
+       0.7 V of swing under 1.5 V. The gain at -22 dBm is within 0.4 dB of S21 at every corner
+       on the extracted core.
+     - ``op`` (Vce under the tone), ``compress``; ``p1db`` pending with the model
    * - S3
      - K and delta can pass while an inner node oscillates, hidden behind the cascodes.
      - high

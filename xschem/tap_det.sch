@@ -74,8 +74,8 @@ T {4.5 kohm: 0.9 V drop keeps Vce under 1.4 V at 2.1 V,
 and shortens the settling of the test pin} 770 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cfd
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
 N 700 -130 700 -150 {lab=det}
@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 700 250 1 0 {name=l26 sig_type=std_logic lab=dm}
 T {as Rld} 770 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cfm
 model=cap_cmim
-w=1.14u
-l=1.14u
+w=1.15u
+l=1.15u
 m=1
 spiceprefix=X}
 N 700 370 700 350 {lab=dm}
