@@ -41,8 +41,7 @@ size: netlist
 
 # the same search over the inductor models alone, around the extracted core as drawn
 size-extracted: netlist layout
-	signoff extract signoff/tap_core.toml tap_core
-	python3 tools/size_network.py --inductors-only --core build/extracted/tap_core.spice
+	python3 tools/size_network.py --inductors-only --core build/extracted/tap_core_merged.spice
 
 # block testbench of the detector and mux at typical, outside the sign-off
 testpath: netlist

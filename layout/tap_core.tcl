@@ -248,6 +248,20 @@ proc mos {name} {
 }
 
 # well and substrate taps
+# n-well ties every 24 um along the top of a pmos row whose wells start 10 um above y,
+# on an m1 bar from the left trunk to x_end; returns the bar's height
+proc well_ties {prefix y x_end} {
+  set wt [expr {$y + 10.0 + 0.95}]
+  for {set x 6.0} {$x < $x_end - 4.0} {set x [expr {$x + 24.0}]} {
+    place ntap1_w4_l1 $prefix[expr {int($x)}] $x $wt
+    lassign [term $prefix[expr {int($x)}] metal] a b c d
+    rect m1 $a $b $c [expr {$wt + 1.5}]
+  }
+  rect m1 -1.6 [expr {$wt + 1.2}] $x_end [expr {$wt + 1.5}]
+  rect nwell 0 [expr {$y + 10.0}] $x_end [expr {$wt + 1.24}]
+  return $wt
+}
+
 proc ptap {name x y {cell ptap1_w1_l1}} {
   place $cell $name $x $y
   return [term $name metal]
@@ -528,14 +542,7 @@ proc draw_mux {} {
   stack 2 4 [cut 2 $xo $dm]
 
   # n-well ties of the mirror along its top edge, on a vcc bar of their own
-  set wt [expr {$ym + 10.0 + 0.95}]
-  for {set x 6.0} {$x < $mirror_end - 4.0} {set x [expr {$x + 24.0}]} {
-    place ntap1_w4_l1 Tm_[expr {int($x)}] $x $wt
-    lassign [term Tm_[expr {int($x)}] metal] a b c d
-    rect m1 $a $b $c [expr {$wt + 1.5}]
-  }
-  rect m1 -1.6 [expr {$wt + 1.2}] $mirror_end [expr {$wt + 1.5}]
-  rect nwell 0 [expr {$ym + 10.0}] $mirror_end [expr {$wt + 1.24}]
+  set wt [well_ties Tm_ $ym $mirror_end]
 
   # vcc and gnd_dc trunks at the left edge
   rect m1 -1.6 [expr {$sy(P,0) - 0.15}] 0 [expr {$sy(P,0) + 0.15}]
@@ -763,14 +770,7 @@ proc draw_bias {} {
   set gp [lindex [mid [lindex $M([lindex $order 0]) 0]] 1]
 
   # n-well ties along the top of the pmos row, on a vcc bar joined to the source rail at the left
-  set wt [expr {$yp + 10.0 + 0.95}]
-  for {set x 6.0} {$x < $pmos_end - 4.0} {set x [expr {$x + 24.0}]} {
-    place ntap1_w4_l1 Tb_[expr {int($x)}] $x $wt
-    lassign [term Tb_[expr {int($x)}] metal] a b c d
-    rect m1 $a $b $c [expr {$wt + 1.5}]
-  }
-  rect m1 -1.6 [expr {$wt + 1.2}] $pmos_end [expr {$wt + 1.5}]
-  rect nwell 0 [expr {$yp + 10.0}] $pmos_end [expr {$wt + 1.24}]
+  set wt [well_ties Tb_ $yp $pmos_end]
   rect m2 -1.6 [expr {$sp - 0.2}] -1.0 [expr {$wt + 1.5}]
   foreach y [list $sp [expr {$wt + 1.35}]] { via 1 [cut 1 -1.3 $y] }
 

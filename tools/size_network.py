@@ -45,8 +45,8 @@ TARGETS = {
     "c2_ratio": 1.15,         # |v(c2)| over |v(rf_out)|, so Q4 sees nearly the 50 ohm load
 }
 
-SP_DECK = """prism-tap network search: S-parameters, then node gains at 60 GHz
-{header}
+# models, supplies, reference, enables and the test pin, as the benches have them
+COMMON = """{header}
 {cells}
 .include {root}/spice/ind4t.spice
 .include {root}/spice/xfmr4t.spice
@@ -62,9 +62,11 @@ ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-rtest test 0 1meg
-ctest test 0 100f
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+.include {root}/benches/testpin.inc
+"""
+
+SP_DECK = """prism-tap network search: S-parameters, then node gains at 60 GHz
+{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
@@ -90,24 +92,7 @@ print c1_gain c2_ratio
 """
 
 NOISE_DECK = """prism-tap network search: noise figure at 60 GHz
-{header}
-{cells}
-.include {root}/spice/ind4t.spice
-.include {root}/spice/xfmr4t.spice
-{network}
-{prism_tap}
-vsup sup 0 {{vdd}}
-rsup sup vcc 0.2
-vdig dig 0 {{vdd_dig}}
-rdig dig vdd_dig 1
-iref sup iref 100u
-riref sup iref 10meg
-ven en 0 0
-ren1 en en_sense 1k
-ren2 en en_det 1k
-ren3 en en_dm 1k
-rtest test 0 1meg
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 temp=16.85
 rload rf_out 0 50 noisy=0
@@ -136,6 +121,7 @@ def header(corner):
         f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
         f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
         ".option reltol=1e-4",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -229,10 +215,12 @@ def evaluate(values, tag, jobs):
     prism = (ROOT / "spice/prism_tap.spice").read_text().replace(".include spice/network.inc", "")
     prism = prism.replace(".include spice/routes.inc", f".include {ROOT}/spice/routes.inc")
     parts = dict(cells=cells, root=ROOT, network=network_text(values), prism_tap=prism)
-    work = []
-    for name, corner in table.items():
-        work.append((name, SP_DECK.format(header=header(corner), **parts), WORK / tag / name))
-    work.append(("noise", NOISE_DECK.format(header=header(table["slow_hot"]), **parts), WORK / tag / "noise"))
+
+    def deck(template, corner):
+        return template.format(common=COMMON.format(header=header(corner), **parts))
+
+    work = [(name, deck(SP_DECK, corner), WORK / tag / name) for name, corner in table.items()]
+    work.append(("noise", deck(NOISE_DECK, table["slow_hot"]), WORK / tag / "noise"))
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         results = dict(zip([w[0] for w in work], pool.map(lambda w: simulate(w[1], w[2]), work)))
     for name in table:
