@@ -283,13 +283,11 @@ benches with ``--schematic`` would need the dotted names back.
 CPU time of the benches
 -----------------------
 
-User CPU seconds of one ngspice run of each bench deck, as the sign-off wrote it, rerun alone
-with ``/usr/bin/time`` on this machine (8 cores, one thread a run). ``op`` was then shortened
-from four 1.2 ns transients at 0.2 ps to four 0.6 ns transients at 0.4 ps, which left its
-largest Vce at fast_cold unchanged (1.470 V) and took it from 45 s to 30 s (``signoff sim ...
-op --corner fast_cold``). The whole sign-off run took 21 to 25 CPU minutes and 3 to 4 minutes of wall
-time in CI, most of it in the 16 ``infer`` runs (one at each corner and 12 mismatch samples at
-tt).
+User CPU seconds of one ngspice run of each bench deck on the extracted core (fingers
+merged), as the sign-off wrote it in the CI run, rerun from its run folder with
+``/usr/bin/time`` on this machine, eight at a time and one thread each. The first schematic's
+figures are kept for comparison; its ``op`` then ran four 1.2 ns transients at 0.2 ps, and
+later four 0.6 ns transients at 0.4 ps, which left its largest Vce unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -297,27 +295,43 @@ tt).
    * - bench
      - tt (s)
      - slow_hot (s)
+     - first schematic, tt (s)
    * - sp
+     - 0.5
+     - 0.7
      - 0.4
-     - 0.9
    * - noise
      - (not run at tt)
-     - 0.7
-   * - op (before shortening)
+     - 0.5
+     - (not run at tt)
+   * - op
+     - 14.0
+     - 14.6
      - 45.7
-     - 41.7
    * - infer
+     - 97.7
+     - 112.9
      - 76.6
-     - 79.0
    * - testen
-     - 0.7
+     - 1.1
      - 1.6
+     - 0.7
+   * - compress
+     - 27.6
+     - 26.3
+     - (no bench)
    * - kick
+     - 3.2
+     - 3.5
      - 3.9
-     - 4.2
    * - passives
+     - 0.2
+     - 0.2
      - 0.3
-     - 0.3
+
+Most of a CI run is the 16 ``infer`` runs (four corners and 12 mismatch samples at tt), about
+28 CPU minutes, then ``compress`` and the 28 ``sp`` runs. DRC, LVS and extraction of tap_core
+take about 15 s. CI_TIME_SENTENCE
 
 Crossings outside the sign-off corners
 --------------------------------------
