@@ -50,7 +50,7 @@ testpath: netlist
 # README results table and the S-parameter plot, from the last full sign-off run
 datasheet:
 	python3 tools/results_table.py build/signoff/prism_tap/spec/values.csv signoff/prism_tap.toml README.md
-	python3 tools/plot_sparams.py build/signoff/prism_tap/spec/sp doc/sparams.png "signoff run, sp bench"
+	python3 tools/plot_sparams.py build/signoff/prism_tap/spec/sp doc/sparams.png "signoff run, sp bench, extracted tap_core"
 
 # tap_core layout: kit PCells made from the netlist, then placed and wired by the Magic script
 .PHONY: layout layout-png routes

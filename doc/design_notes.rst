@@ -331,7 +331,9 @@ later four 0.6 ns transients at 0.4 ps, which left its largest Vce unchanged.
 
 Most of a CI run is the 16 ``infer`` runs (four corners and 12 mismatch samples at tt), about
 28 CPU minutes, then ``compress`` and the 28 ``sp`` runs. DRC, LVS and extraction of tap_core
-take about 15 s. CI_TIME_SENTENCE
+take about 15 s. The whole CI run from a clean clone with an empty HOME (``.ci/run`` at commit
+e1d044e) took 5 min 10 s of wall time and 33.5 CPU minutes on 8 cores, against 3 to 4 minutes
+and 21 to 25 CPU minutes for the first schematic.
 
 Crossings outside the sign-off corners
 --------------------------------------

@@ -52,7 +52,7 @@ list of the sign-off (``signoff/pending``) and says so here.
      - high
      - The cascode bases follow vcc (vcas1 at vcc - 0.15 V, vcas2 at vcc - 50 mV). Stage 2 feeds
        its supply tap through 16 ohm, so Q4 sits near 0.8 V, and the output network holds the
-       load line at c2 near 50 ohm. The largest Vce is 1.47 V at fast_cold.
+       load line at c2 near 50 ohm. The largest Vce is 1.38 V at fast_cold on the extracted core.
      - ``op``: ``vce_max_v`` with a -22 dBm tone, every corner
    * - R7
      - Stagger tuning set at tt alone gives 3.1 dB ripple under a common 6% shift.
@@ -107,13 +107,15 @@ list of the sign-off (``signoff/pending``) and says so here.
      - high
      - No resistor across the output tank and a load line at c2 near the 50 ohm load; 6.9 ohm of
        stage-2 emitter degeneration; a 22 pH stage-1 emitter inductor; stage-2 bias from a
-       plain copy of the reference. S21 now spans 16.7 to 22.0 dB on the schematic.
+       plain copy of the reference. S21 spans 16.7 to 22.0 dB on the schematic and 16.0 to
+       22.1 dB on the extracted core, and the gain drop at -22 dBm is 0.32 to 0.38 dB.
      - ``compress`` row (gain drop at -22 dBm at most 1 dB), every corner; ``p1db`` pending with
        the model
    * - M2
      - The worst of 12 mismatch samples at slow_hot was 12.78 dB, with no room for extraction.
      - high
-     - Q1 of six and Q3 of twelve unit instances against replicas of two units each.
+     - Q1 of six and Q3 of twelve unit instances against replicas of two units each. The worst
+       of 12 samples at slow_hot is 14.65 dB on the extracted core.
      - ``s21_mismatch`` at tt and slow_hot
    * - M3
      - The kick bench watched only the RF ports, so an inner loop behind the cascodes could hide.
@@ -129,7 +131,7 @@ list of the sign-off (``signoff/pending``) and says so here.
      - The revised plan still rested Q4 at 1.15 V, which with 0.55 V of swing is 1.70 V.
      - high
      - Stage 2 feeds its tap through 16 ohm and vcas2 sits 50 mV below vcc, so Q4 rests near
-       0.8 V. The largest Vce under the tone is 1.40 V at fast_cold.
+       0.8 V. The largest Vce under the tone is 1.38 V at fast_cold on the extracted core.
      - ``op`` ``vce_max_v`` with the tone, every corner; ``compress``
    * - V2
      - Six-unit replicas at unit density would take 9 mA and break the power row.
@@ -147,8 +149,8 @@ list of the sign-off (``signoff/pending``) and says so here.
      - The test pin was loaded too lightly for the infer timing.
      - high
      - ``infer`` loads the pin with its pad, the kit's ESD diodes and a stated tester
-       capacitance, with RF-off readings from the operating point and each RF-on reading under
-       its own static selection.
+       capacitance (``benches/testpin.inc``, which every bench includes), with RF-off readings
+       from operating points and one RF-on run with det selected for five pin time constants.
      - ``infer`` and ``infer_mismatch``
    * - V5
      - The plan's CPU shares did not add up.

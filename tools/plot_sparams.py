@@ -41,7 +41,7 @@ def main():
     match.set_xlabel("frequency (GHz)")
     match.set_xlim(20, 120)
     gain.legend(fontsize=8)
-    gain.set_title(f"prism-tap schematic, {label}", fontsize=9)
+    gain.set_title(f"prism-tap, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

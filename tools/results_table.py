@@ -23,13 +23,20 @@ def worst(values, spec):
     return min(values) if "min" in spec and "max" not in spec else max(values)
 
 
+# values.csv names the netlist each figure came from; "configured" is the netlist that the
+# configuration names for a drawn cell, here the extracted tap_core with its fingers merged
+VIEWS = {"schematic": "schematic", "extracted": "extracted", "configured": "extracted"}
+
+
 def table(values_csv, config):
     specs = limits(config)
     found = {}
     for entry in csv.DictReader(values_csv.open()):
         corner = entry["where"].split()[0]
         found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
-        found[entry["row"]]["netlist"] = entry["netlist"]
+        if entry["netlist"] not in VIEWS:
+            raise SystemExit(f"{values_csv}: unknown netlist '{entry['netlist']}' for {entry['row']}")
+        found[entry["row"]]["netlist"] = VIEWS[entry["netlist"]]
     if not found:
         raise SystemExit(f"{values_csv} holds no values")
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | from |", "|---" * (len(CORNERS) + 4) + "|"]
@@ -38,17 +45,19 @@ def table(values_csv, config):
             continue
         bound = " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
         cells = [f"{worst(found[name][c], spec):.4g}" if c in found[name] else "" for c in CORNERS]
-        lines.append(f"| {name} | {bound} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {found[name]['netlist']} |")
+        view = "model" if "(model" in spec.get("about", "") else found[name]["netlist"]
+        lines.append(f"| {name} | {bound} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {view} |")
     return "\n".join(lines)
 
 
 def main():
     values_csv, config, readme = map(Path, sys.argv[1:4])
     run = sys.argv[4] if len(sys.argv) > 4 else "signoff run signoff/prism_tap.toml"
+    where = f" {sys.argv[5]}" if len(sys.argv) > 5 else ""
     text = readme.read_text()
     if START not in text or END not in text:
         raise SystemExit(f"{readme} has no results markers")
-    body = (f"{START}\nFrom `{run}`. Each cell is the worst value at that corner, over the mismatch "
+    body = (f"{START}\nFrom `{run}`{where}. Each cell is the worst value at that corner, over the mismatch "
             f"samples where the row has them.\n\n{table(values_csv, config)}\n{END}")
     head, rest = text.split(START, 1)
     readme.write_text(head + body + rest.split(END, 1)[1])
