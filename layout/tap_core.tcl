@@ -269,6 +269,20 @@ proc ptap {name x y {cell ptap1_w1_l1}} {
 
 # Detector: Qd and its dummy Qdm in one row between two tied dummies, the same orientation.
 # Each device has a column of its own: load and filter cap above, base divider and bias resistor below.
+# detector resistor in a device column: its near end strapped on Metal2 to the device
+# terminal at height y_dev, its far end taken up to Metal3; returns the far end's height
+proc column_res {name x y cx y_dev near far} {
+  place [cellof tap_det X$name] $name $x $y
+  lassign [term $name ends $near] r1 r2 r3 r4
+  rect m2 [expr {$cx - 0.5}] [expr {min($y_dev, $r2)}] [expr {$cx + 0.5}] [expr {max($y_dev, $r4)}]
+  via 1 [cut 1 $cx [expr {($r2 + $r4) / 2.0}]]
+  lassign [term $name ends $far] r1 r2 r3 r4
+  set y_far [expr {($r2 + $r4) / 2.0}]
+  via 1 [cut 1 $cx $y_far]
+  via 2 [cut 2 $cx $y_far]
+  return $y_far
+}
+
 proc draw_det {} {
   global pitch_npn
   global block
@@ -295,14 +309,7 @@ proc draw_det {} {
     lassign [npn_b $name] b1 b2 b3 b4
 
     # load resistor from vcc above the collector
-    place [cellof tap_det X$load] $load [expr {$cx - 0.25}] 6.0
-    lassign [term $load ends 0] r1 r2 r3 r4
-    rect m2 [expr {$cx - 0.5}] $c2 [expr {$cx + 0.5}] $r4
-    via 1 [cut 1 $cx [expr {($r2 + $r4) / 2.0}]]
-    lassign [term $load ends 1] t1 t2 t3 t4
-    set vcc_y [expr {($t2 + $t4) / 2.0}]
-    via 1 [cut 1 $cx $vcc_y]
-    via 2 [cut 2 $cx $vcc_y]
+    set vcc_y [column_res $load [expr {$cx - 0.25}] 6.0 $cx $c2 0 1]
 
     # filter cap beside the load, top plate on the collector
     place [cellof tap_det X$fcap] $fcap [expr {$cx + 1.2}] 8.0
@@ -326,14 +333,7 @@ proc draw_det {} {
     set top($name) [term $ccap top]
 
     # base resistor from vbdet at the foot of the column
-    place [cellof tap_det X$bres] $bres [expr {$cx - 0.25}] -16.8
-    lassign [term $bres ends 1] r1 r2 r3 r4
-    rect m2 [expr {$cx - 0.5}] $r2 [expr {$cx + 0.5}] $b4
-    via 1 [cut 1 $cx [expr {($r2 + $r4) / 2.0}]]
-    lassign [term $bres ends 0] r1 r2 r3 r4
-    set vbdet_y [expr {($r2 + $r4) / 2.0}]
-    via 1 [cut 1 $cx $vbdet_y]
-    via 2 [cut 2 $cx $vbdet_y]
+    set vbdet_y [column_res $bres [expr {$cx - 0.25}] -16.8 $cx $b4 1 0]
   }
 
   # the dummy's coupling cap has its top plate on gnd_dc, taken down beside the column
