@@ -13,7 +13,7 @@ ren3 en en_dm 1k
 rsrc rf_in 0 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 
 .options method=gear
 .control

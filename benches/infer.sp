@@ -20,7 +20,7 @@ iprobe 0 test dc 0 ac 0
 .param tone_v = {sqrt(8*50*10**((pin_dbm-30)/10))}
 vrf src 0 dc 0 ac 1 sin(0 {tone_v} 60e9 0)
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 rload rf_out 0 50
 
 * die temperature and input power as node voltages, for the tester's record
@@ -31,7 +31,7 @@ rpin pin 0 1meg
 
 .options method=gear
 .control
-save v(test) v(rf_out) v(src) v(xdut.xcore.dm) v(sup) v(tdie) v(pin) v(dig)
+save v(test) v(rf_out) v(src) v(xdut.xamp.xcore.dm) v(sup) v(tdie) v(pin) v(dig)
 
 * conditions
 op
@@ -58,7 +58,7 @@ alter vem dc=0
 alter vet dc=$vdig_s
 op
 let det_off_v = v(test)
-let dm_idle_v = v(xdut.xcore.dm)
+let dm_idle_v = v(xdut.xamp.xcore.dm)
 set det_plot = $curplot
 print det_off_v
 
@@ -92,7 +92,7 @@ set t_stop_s = "$&t_stop"
 if pin_tau_ns le 10
   tran 0.4p $t_stop_s 0 0.4p
   meas tran det_on_v avg v(test) from=$t_settle_s to=$t_stop_s
-  meas tran dm_tone_v avg v(xdut.xcore.dm) from=$t_settle_s to=$t_stop_s
+  meas tran dm_tone_v avg v(xdut.xamp.xcore.dm) from=$t_settle_s to=$t_stop_s
   meas tran out_pp pp v(rf_out) from=$t_settle_s to=$t_stop_s
   meas tran in_pp pp v(src) from=$t_settle_s to=$t_stop_s
   let dm_tone_shift_v = dm_tone_v - {$det_plot}.dm_idle_v

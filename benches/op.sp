@@ -18,7 +18,7 @@ vforce force 0 1.0
 .param tone_v = {sqrt(8*50*10**(-2.2-3))}
 vrf src 0 dc 0 sin(0 {tone_v} 60e9 0.1n)
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 rload rf_out 0 50
 
 .options method=gear
@@ -54,37 +54,37 @@ foreach sel 3 1 2 0
   * Inner nets go by their names in the extracted core (x1_e2 for x1.e2), which every
   * sign-off run simulates; signoff does not rename probes below the nested xcore.
   let vq = 0
-  let each = vecmax(v(xdut.xcore.x1_e2) - v(xdut.e1_c))
+  let each = vecmax(v(xdut.xamp.xcore.x1_e2) - v(xdut.xamp.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c1_c) - v(xdut.xcore.x1_e2))
+  let each = vecmax(v(xdut.xamp.c1_c) - v(xdut.xamp.xcore.x1_e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.sense1) - v(xdut.e1_c))
+  let each = vecmax(v(xdut.xamp.xcore.sense1) - v(xdut.xamp.e1_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x2_e4) - v(xdut.gnd_s2_c))
+  let each = vecmax(v(xdut.xamp.xcore.x2_e4) - v(xdut.xamp.gnd_s2_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.c2_c) - v(xdut.xcore.x2_e4))
+  let each = vecmax(v(xdut.xamp.c2_c) - v(xdut.xamp.xcore.x2_e4))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.sense2) - v(xdut.gnd_s2_c))
+  let each = vecmax(v(xdut.xamp.xcore.sense2) - v(xdut.xamp.gnd_s2_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(iref) - v(xdut.gnd_dc))
+  let each = vecmax(v(iref) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_pd) - v(xdut.xcore.x3_e2))
+  let each = vecmax(v(xdut.xamp.xcore.x3_pd) - v(xdut.xamp.xcore.x3_e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_n4) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n4) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_n5) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n5) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_n1) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n1) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_n3) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n3) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.x3_pd2) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_pd2) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.vbdet) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.vbdet) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.det) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.det) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xcore.dm) - v(xdut.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.dm) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
   echo "vce_sel$sel = $&vq"
   let before = $vce_s
@@ -94,8 +94,8 @@ foreach sel 3 1 2 0
   * sense reading against (Ic1 + Ic3)/100, the stage currents taken in their supply straps
   if $sel = 0
     meas tran isense avg i(vforce) from=0.02n to=0.1n
-    meas tran istage1 avg i(l.xdut.xv_s1.l1) from=0.02n to=0.1n
-    meas tran istage2 avg i(l.xdut.xv_s2.l1) from=0.02n to=0.1n
+    meas tran istage1 avg i(l.xdut.xamp.xv_s1.l1) from=0.02n to=0.1n
+    meas tran istage2 avg i(l.xdut.xamp.xv_s2.l1) from=0.02n to=0.1n
     let sense_ua = isense*1e6
     let stage1_ma = istage1*1e3
     let stage2_ma = istage2*1e3

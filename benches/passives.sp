@@ -1,7 +1,8 @@
 prism-tap passives: inductor models and decap at 60 GHz
 .include spice/ind4t.spice
 .include spice/xfmr4t.spice
-.include spice/prism_tap.spice
+.include spice/tap_amp.spice
+.include spice/prism_tap_rf.spice
 
 * inductors, driven by 1 A so that the node voltage is the impedance
 iin 0 nin dc 0 ac 1

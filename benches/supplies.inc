@@ -1,7 +1,8 @@
-* prism_tap with its models, and the supplies and reference every bench shares
+* prism_tap_rf with its models, and the supplies and reference every bench shares
 .include spice/ind4t.spice
 .include spice/xfmr4t.spice
-.include spice/prism_tap.spice
+.include spice/tap_amp.spice
+.include spice/prism_tap_rf.spice
 
 * supplies through their pad and wire resistance; iref is a 100 uA source of 10 Mohm
 vsup sup 0 {vdd}

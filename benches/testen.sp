@@ -14,7 +14,7 @@ ren3 em en_dm 1k
 
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 rload rf_out 0 50
 
 .control
@@ -28,9 +28,9 @@ set s21_idle_s = "$&s21_idle"
 alter vet dc=$vdig_s
 op
 * gate nets by their names in the extracted core
-let gate_sense_v = v(xdut.xcore.x5_gn_sense)
-let gate_det_v = v(xdut.xcore.x5_gn_det)
-let gate_dm_v = v(xdut.xcore.x5_gn_dm)
+let gate_sense_v = v(xdut.xamp.xcore.x5_gn_sense)
+let gate_det_v = v(xdut.xamp.xcore.x5_gn_det)
+let gate_dm_v = v(xdut.xamp.xcore.x5_gn_dm)
 let vcc_v = v(vcc)
 print gate_sense_v gate_det_v gate_dm_v
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Route straps of tap_core for prism_tap.spice, from the drawn lengths (make routes)."""
+"""Route straps of tap_core for tap_amp.spice, from the drawn lengths (make routes)."""
 import math
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 # height of the top metals over their return (the substrate under the stack), um
 HEIGHT_UM = 10.0
 
-# route name in routes.txt, and its strap parameter in prism_tap.spice
+# route name in routes.txt, and its strap parameter in tap_amp.spice
 ROUTES = ["rf_in", "b1", "e1", "vcas1", "c1", "b3", "gnd_s2", "vcas2", "c2", "out", "det_in"]
 
 

@@ -66,7 +66,7 @@ ren3 en en_dm 1k
 """
 
 SP_DECK = """prism-tap network search: S-parameters, then node gains at 60 GHz
-{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
@@ -84,15 +84,15 @@ meas sp s21_lo min s21db from=57e9 to=64e9
 meas sp s11_max max s11db from=57e9 to=64e9
 * v1 is a port of 50 ohm driven with 1 V, so the node gains are over the source amplitude
 ac lin 1 60e9 60e9
-let c1_gain = mag(v(xdut.c1))
-let c2_ratio = mag(v(xdut.c2))/mag(v(rf_out))
+let c1_gain = mag(v(xdut.xamp.c1))
+let c2_ratio = mag(v(xdut.xamp.c2))/mag(v(rf_out))
 print c1_gain c2_ratio
 .endc
 .end
 """
 
 NOISE_DECK = """prism-tap network search: noise figure at 60 GHz
-{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap
+{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 temp=16.85
 rload rf_out 0 50 noisy=0
@@ -212,8 +212,9 @@ def evaluate(values, tag, jobs):
     """Figures at every corner, and noise at slow_hot."""
     table = corners()
     cells = cells_text(values)
-    prism = (ROOT / "spice/prism_tap.spice").read_text().replace(".include spice/network.inc", "")
+    prism = (ROOT / "spice/tap_amp.spice").read_text().replace(".include spice/network.inc", "")
     prism = prism.replace(".include spice/routes.inc", f".include {ROOT}/spice/routes.inc")
+    prism += (ROOT / "spice/prism_tap_rf.spice").read_text()
     parts = dict(cells=cells, root=ROOT, network=network_text(values), prism_tap=prism)
 
     def deck(template, corner):

@@ -1,4 +1,6 @@
-* prism_tap: tap_core with its inductors, decaps and ground-return network
+* tap_amp: tap_core with its inductors, decaps and ground-return network, its interstage open
+* The secondary of the interstage transformer ends at b3_is and the route to the stage-2 base
+* starts at b3, so that the model can measure each stage as a two-port; prism_tap_rf joins them.
 * Every inductor is a four-terminal model whose g1 g2 pins join two ground taps.
 * The taps gnd_in, gnd_s1, gnd_s2, gnd_out and gnd_dc meet the pad ground gnd only
 * through those return inductances and the straps below.
@@ -7,7 +9,7 @@
 .include spice/network.inc
 .include spice/routes.inc
 
-.subckt prism_tap rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test
+.subckt tap_amp rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test b3_is b3
 + lin={l_in_value} lp={l_p_value} ls={l_s_value} kx={k_is_value} lc2={l_c2_value} lout={l_out_value}
 + le1={l_e1_value}
 
@@ -34,8 +36,8 @@ xl_in b1 vb1 gnd_in gnd_s1 ind4t l={lin}
 * the HBT corner less
 xl_e1 e1 gnd_s1 gnd_s1 gnd_s1 ind4t l={le1}
 
-* interstage, primary at c1, secondary at b3
-xx_is c1 vcc_s1 b3 vb3 gnd_s1 gnd_s2 xfmr4t lp={lp} ls={ls} k={kx}
+* interstage, primary at c1, secondary to b3_is
+xx_is c1 vcc_s1 b3_is vb3 gnd_s1 gnd_s2 xfmr4t lp={lp} ls={ls} k={kx}
 
 * output network
 xl_c2 c2 vcc_s2 gnd_s2 gnd_out ind4t l={lc2}
@@ -64,7 +66,7 @@ xd_cas2b vcas2 gnd_s2 tap_decap
 xd_cas2c vcas2 gnd_s2 tap_decap
 xd_vcc2 vcc_s2 gnd_s2 tap_decap
 xd_vcc vcc gnd_dc tap_decap
-.ends prism_tap
+.ends tap_amp
 
 * metal strap between two taps: a Q of 10 at 60 GHz from the shunt loss, and the DC
 * resistance of wide top metal (about 20 mohm for 15 pH), so the mirrors see no false drop
