@@ -80,3 +80,18 @@ build/layout/tap_core.gds: $(LAYOUT_DEPS)
 
 layout-png: build/layout/tap_core.gds
 	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $< doc/tap_core_layout.png
+
+# tap_ctrl: the d_cosim image for ngspice, its testbenches and its OpenROAD flow
+.PHONY: logic logic-bench flow
+
+logic: build/logic/tap_ctrl_cosim.vvp
+
+build/logic/tap_ctrl_cosim.vvp: rtl/tap_ctrl_cosim.sv rtl/tap_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tap_ctrl_cosim.vvp rtl/tap_ctrl_cosim.sv rtl/tap_ctrl.sv
+
+logic-bench:
+	python3 tools/logic_bench.py
+
+flow:
+	python3 tools/flow_bench.py
