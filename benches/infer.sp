@@ -1,106 +1,101 @@
-prism-tap infer: gain inferred from the loaded test pin at -35 dBm, against S21 at 60 GHz
+prism-tap infer, tester part: tap_ctrl selects dm, then det, and a -35 dBm tone comes on
 .include benches/supplies.inc
+.include benches/logicpins.inc
 
-* static enables at vdd_dig through 1 kohm, as tap_ctrl's registered outputs
-ves es 0 0
-vet et 0 0
-vem em 0 0
-ren1 es en_sense 1k
-ren2 et en_det 1k
-ren3 em en_dm 1k
+* d_cosim keeps Icarus for one analysis only (a second analysis after it stops or crashes), so
+* every reading of this deck comes from one transient. S21 and the pin's time constant come
+* from the small-signal deck (infer_ac.sp) run before it, which sets settle_ns, five time
+* constants of the loaded pin.
+.param settle = {settle_ns*1n}
+
+* Reset is released at 5 ns and the clock's first rising edge is at 10 ns, so tap_ctrl makes dm
+* on its sixth edge (110 ns). A change of sel is taken on the fourth edge after it, with the
+* whole third clock all off (80 ns).
+.param t_dm = 115n
+.param t_det = {t_dm + settle + 2n}
+.param t_tone = {t_det + 81n + settle + 2n}
+.param t_stop = {t_tone + settle + 0.5n}
+
+* tester channels: 50 MHz clock, reset, test enable, and sel from 2 (dm) to 1 (det) at t_det
+vclk clk_d 0 pulse(0 {vdd_dig} 10n 0.5n 0.5n 9.5n 20n)
+vrst rst_d 0 pwl(0 0 5n 0 5.5n {vdd_dig})
+vten ten_d 0 {vdd_dig}
+vsel0 sel0_d 0 pwl(0 0 {t_det} 0 {t_det+0.5n} {vdd_dig})
+vsel1 sel1_d 0 pwl(0 {vdd_dig} {t_det} {vdd_dig} {t_det+0.5n} 0)
+xpclk clk_d clk logic_pin
+xprst rst_d rst_n logic_pin
+xpten ten_d test_en logic_pin
+xpsel0 sel0_d sel0 logic_pin
+xpsel1 sel1_d sel1 logic_pin
+.model tap_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tap_ctrl_cosim.vvp"]
++ delay=10p
 
 * test pin with its pad, ESD diodes and the tester
 .include benches/testpin.inc
 
-* ac current into the pin, used only to measure its time constant
-iprobe 0 test dc 0 ac 0
-
-* -35 dBm available from 50 ohm; the ac 1 also gives S21 = 2 v(rf_out)
+* -35 dBm available from 50 ohm, from t_tone
 .param pin_dbm = -35
 .param tone_v = {sqrt(8*50*10**((pin_dbm-30)/10))}
-vrf src 0 dc 0 ac 1 sin(0 {tone_v} 60e9 0)
+vrf src 0 dc 0 sin(0 {tone_v} 60e9 {t_tone})
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
+xdut rf_in rf_out vcc vdd_dig 0 0 iref clk rst_n test_en sel0 sel1 test prism_tap
 rload rf_out 0 50
 
-* die temperature and input power as node voltages, for the tester's record
-btemp tdie 0 v=temper
-rtemp tdie 0 1meg
-vpin pin 0 {pin_dbm}
-rpin pin 0 1meg
+* times for the control section
+.csparam t_det = {t_det}
+.csparam t_tone = {t_tone}
+.csparam t_stop = {t_stop}
+.csparam t_on = {t_tone+settle}
 
-.options method=gear
+.options method=gear xtrtol=2
 .control
-save v(test) v(rf_out) v(src) v(xdut.xamp.xcore.dm) v(sup) v(tdie) v(pin) v(dig)
+save v(test) v(rf_out) v(src) v(vcc) v(xdut.xrf.xamp.xcore.dm) v(xdut.xrf.xamp.xcore.x5_gn_sense)
++ v(xdut.xrf.xamp.xcore.x5_gn_det) v(xdut.xrf.xamp.xcore.x5_gn_dm)
 
-* conditions
-op
-let vdig_v = v(dig)
-set vdig_s = "$&vdig_v"
-let infer_vcc_v = v(sup)
-let infer_temp_c = v(tdie)
-let infer_pin_dbm = v(pin)
-print infer_vcc_v infer_temp_c infer_pin_dbm
-
-ac lin 1 60e9 60e9
-let s21_60g_db = db(2*v(rf_out))
-print s21_60g_db
-
-* RF off, dm selected
-alter vem dc=$vdig_s
-op
-let dm_off_v = v(test)
-set dm_plot = $curplot
-print dm_off_v
-
-* RF off, det selected
-alter vem dc=0
-alter vet dc=$vdig_s
-op
-let det_off_v = v(test)
-let dm_idle_v = v(xdut.xamp.xcore.dm)
-set det_plot = $curplot
-print det_off_v
-
-* The tone leaves dm alone: dm_on_v is the RF-off reading, and the transient below watches
-* the deselected dm node (its own 500 MHz pole, no pin) so that the post script can bound
-* what the tone would have moved it by.
-let dm_on_v = {$dm_plot}.dm_off_v
-print dm_on_v
-
-* pin time constant with det selected
-* The pin sees the detector load and the gate's on-resistance into its whole capacitance.
-* On the drawn core that is about 4 ns at tt and slow_hot, 3 ns at fast_cold and 7 ns at
-* slow_cold, where the gate's resistance is highest.
-alter @vrf[acmag] = 0
-alter @iprobe[acmag] = 1
-ac lin 1 100e3 100e3
-let pin_res_ohm = real(v(test))
-let pin_cap_f = imag(1/v(test))/(2*pi*100e3)
-let pin_tau_ns = 1e9*pin_res_ohm*pin_cap_f
-let settle_ns = 5*pin_tau_ns
-print pin_res_ohm pin_cap_f pin_tau_ns settle_ns
-if pin_tau_ns gt 10
-  echo "Error: the test pin settles with more than 10 ns, too slow for the RF-on run"
-end
-let t_settle = 1e-9*settle_ns
-let t_stop = t_settle + 0.5e-9
-set t_settle_s = "$&t_settle"
+* The steps are left to the truncation-error control (tmax 20 ps) so the RF-off part runs
+* coarse. XSPICE lowers trtol to 1 for its A devices; xtrtol=2 gave det within 20 uV of a
+* fixed 0.4 ps step at tt, for 15% fewer points than trtol=1.
+tran 20p $&t_stop
+let t_det_read = t_det - 2n
+let t_tone_read = t_tone - 2n
+set t_det_s = "$&t_det"
+set t_det_read_s = "$&t_det_read"
+set t_tone_s = "$&t_tone"
+set t_tone_read_s = "$&t_tone_read"
+set t_on_s = "$&t_on"
 set t_stop_s = "$&t_stop"
 
-* RF on, det selected: five time constants, then 0.5 ns (30 periods of the tone) averaged
-if pin_tau_ns le 10
-  tran 0.4p $t_stop_s 0 0.4p
-  meas tran det_on_v avg v(test) from=$t_settle_s to=$t_stop_s
-  meas tran dm_tone_v avg v(xdut.xamp.xcore.dm) from=$t_settle_s to=$t_stop_s
-  meas tran out_pp pp v(rf_out) from=$t_settle_s to=$t_stop_s
-  meas tran in_pp pp v(src) from=$t_settle_s to=$t_stop_s
-  let dm_tone_shift_v = dm_tone_v - {$det_plot}.dm_idle_v
-  print dm_tone_shift_v
+* RF off: dm, then det, each read over the last 2 ns of its selection
+meas tran dm_off_v avg v(test) from=$t_det_read_s to=$t_det_s
+meas tran det_off_v avg v(test) from=$t_tone_read_s to=$t_tone_s
+meas tran dm_idle_v avg v(xdut.xrf.xamp.xcore.dm) from=$t_tone_read_s to=$t_tone_s
 
-  * into a matched load, gain = 2 v(rf_out) / v(src), as for S21
-  let tran_gain_db = 20*log10(2*out_pp/in_pp)
-  print tran_gain_db
-end
+* RF on, det selected: five time constants, then 0.5 ns (30 periods of the tone) averaged
+meas tran det_on_v avg v(test) from=$t_on_s to=$t_stop_s
+meas tran dm_tone_v avg v(xdut.xrf.xamp.xcore.dm) from=$t_on_s to=$t_stop_s
+meas tran out_pp pp v(rf_out) from=$t_on_s to=$t_stop_s
+meas tran in_pp pp v(src) from=$t_on_s to=$t_stop_s
+
+* transmission-gate gates over each reading: the selected one at vcc, the others at 0
+meas tran dm_gate_v min v(xdut.xrf.xamp.xcore.x5_gn_dm) from=$t_det_read_s to=$t_det_s
+meas tran dm_det_v max v(xdut.xrf.xamp.xcore.x5_gn_det) from=$t_det_read_s to=$t_det_s
+meas tran dm_sense_v max v(xdut.xrf.xamp.xcore.x5_gn_sense) from=$t_det_read_s to=$t_det_s
+meas tran det_gate_v min v(xdut.xrf.xamp.xcore.x5_gn_det) from=$t_tone_read_s to=$t_stop_s
+meas tran det_dm_v max v(xdut.xrf.xamp.xcore.x5_gn_dm) from=$t_tone_read_s to=$t_stop_s
+meas tran det_sense_v max v(xdut.xrf.xamp.xcore.x5_gn_sense) from=$t_tone_read_s to=$t_stop_s
+meas tran gate_vcc_v avg v(vcc) from=$t_tone_read_s to=$t_tone_s
+let dm_other_v = dm_det_v gt dm_sense_v ? dm_det_v : dm_sense_v
+let det_other_v = det_dm_v gt det_sense_v ? det_dm_v : det_sense_v
+print dm_other_v det_other_v
+
+* The tone leaves dm alone, so dm_on_v is the RF-off reading; the post bounds what the tone
+* moved the deselected dm node by.
+let dm_on_v = dm_off_v
+let dm_tone_shift_v = dm_tone_v - dm_idle_v
+print dm_on_v dm_tone_shift_v
+
+* into a matched load, gain = 2 v(rf_out) / v(src), as for S21
+let tran_gain_db = 20*log10(2*out_pp/in_pp)
+print tran_gain_db
 .endc
 .end

@@ -3,6 +3,7 @@
 .include spice/xfmr4t.spice
 .include spice/tap_amp.spice
 .include spice/prism_tap_rf.spice
+.include spice/prism_tap.spice
 
 * supplies through their pad and wire resistance; iref is a 100 uA source of 10 Mohm
 vsup sup 0 {vdd}

@@ -22,7 +22,13 @@ S21_NAME = "s21_60g_db"
 TONE_SHIFT_NAME = "dm_tone_shift_v"
 TAU_NAME = "pin_tau_ns"
 SETTLE_NAME = "settle_ns"
-NAMES = (*ARGUMENTS, S21_NAME, TONE_SHIFT_NAME, TAU_NAME, SETTLE_NAME)
+
+# gate of each transmission gate at the end of a reading, with tap_ctrl selecting
+GATE_NAMES = ("dm_gate_v", "dm_other_v", "det_gate_v", "det_other_v", "gate_vcc_v")
+NAMES = (*ARGUMENTS, S21_NAME, TONE_SHIFT_NAME, TAU_NAME, SETTLE_NAME, *GATE_NAMES)
+
+# a selected gate sits within 10% of vcc, a deselected one within 10% of ground
+GATE_MARGIN = 0.1
 
 # The RF-on run must last this many time constants of the loaded pin
 SETTLE_TIME_CONSTANTS = 5.0
@@ -39,24 +45,24 @@ class LogError(Exception):
     pass
 
 
-def read_log(text):
+def read_log(text, names=NAMES):
     """Last printed value of every name in NAMES, as text."""
     values = {}
     failed = set()
     for line in text.splitlines():
         for pattern in (MEASURE_ERROR, MEASURE_FAILED):
             match = pattern.match(line)
-            if match and match.group(1).lower() in NAMES:
+            if match and match.group(1).lower() in names:
                 failed.add(match.group(1).lower())
         match = VALUE_LINE.match(line)
-        if match and match.group(1).lower() in NAMES:
+        if match and match.group(1).lower() in names:
             name, value = match.group(1).lower(), match.group(2)
             if value.lower() == "failed":
                 failed.add(name)
             values[name] = value
 
     # A failed meas keeps its old vector, so a later print of the name can be stale
-    for name in NAMES:
+    for name in names:
         if name in failed:
             raise LogError(f"{name}: measure failed")
         if name not in values:
@@ -64,7 +70,7 @@ def read_log(text):
     return values
 
 
-def _finite(values, name):
+def finite(values, name):
     try:
         number = float(values[name])
     except ValueError:
@@ -76,20 +82,28 @@ def _finite(values, name):
 
 def figures(values):
     """Inferred gain, its error against S21, the effective coupling and the dm tone error."""
-    tau_ns = _finite(values, TAU_NAME)
-    settle_ns = _finite(values, SETTLE_NAME)
+    tau_ns = finite(values, TAU_NAME)
+    settle_ns = finite(values, SETTLE_NAME)
     if not tau_ns > 0.0:
         raise LogError(f"{TAU_NAME}: {tau_ns:g} ns is not a time constant")
     if settle_ns < SETTLE_TIME_CONSTANTS * tau_ns * (1.0 - 1e-6):
         raise LogError(f"{SETTLE_NAME}: {settle_ns:g} ns is shorter than "
                        f"{SETTLE_TIME_CONSTANTS:g} time constants of {tau_ns:g} ns")
 
+    # the readings count only with the gate that tap_ctrl was asked for, and no other, on
+    vcc = finite(values, "gate_vcc_v")
+    for selected, other in (("dm_gate_v", "dm_other_v"), ("det_gate_v", "det_other_v")):
+        if finite(values, selected) < (1.0 - GATE_MARGIN) * vcc:
+            raise LogError(f"{selected}: {values[selected]} V, the gate is not on (vcc {vcc:g} V)")
+        if finite(values, other) > GATE_MARGIN * vcc:
+            raise LogError(f"{other}: {values[other]} V, another gate is on (vcc {vcc:g} V)")
+
     arguments = {ARGUMENTS[name]: values[name] for name in ARGUMENTS}
     gain_db = infer_gain_db(**arguments)
-    s21_db = _finite(values, S21_NAME)
+    s21_db = finite(values, S21_NAME)
 
     # The same readings with dm moved as far as the tone moved the dm node
-    shift_v = _finite(values, TONE_SHIFT_NAME)
+    shift_v = finite(values, TONE_SHIFT_NAME)
     shifted = dict(arguments, dm_on_v=float(arguments["dm_on_v"]) + shift_v)
     tone_db = abs(infer_gain_db(**shifted) - gain_db)
     if tone_db > DM_TONE_LIMIT_DB:

@@ -55,6 +55,8 @@ def test_good_log(tmp_path):
     ("infer_dm_tone.log", "dm_tone_shift_v: the tone moves dm by 2000.0 uV, 0.254 dB"),
     ("infer_short_settle.log", "settle_ns: 12 ns is shorter than 5 time constants of 3.975 ns"),
     ("infer_slow_pin.log", "det_on_v: missing"),
+    ("infer_gate_off.log", "det_gate_v: 1.2000000000e+00 V, the gate is not on"),
+    ("infer_two_gates.log", "dm_other_v: 1.9000000000e+00 V, another gate is on"),
 ])
 def test_bad_log(case, message, tmp_path):
     result = run_case(case, tmp_path)

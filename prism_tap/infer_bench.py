@@ -1,0 +1,49 @@
+"""The infer bench: the small-signal deck, then the transient through tap_ctrl, then the tester."""
+
+import os
+import sys
+
+from prism_tap import infer_post, ngspice
+from prism_tap.infer_post import LogError, read_log
+
+AC_DECK = "benches/infer_ac.sp"
+TRAN_DECK = "benches/infer.sp"
+
+# The transient grows with the pin's time constant; past this the pin is too slow for a tester.
+PIN_TAU_LIMIT_NS = 10.0
+
+
+def settle_ns(log):
+    """The RF-on settling time that the small-signal deck asks for, checked against the pin."""
+    values = read_log(log, ("pin_tau_ns", "settle_ns"))
+    tau = infer_post.finite(values, "pin_tau_ns")
+    settle = infer_post.finite(values, "settle_ns")
+    if not 0.0 < tau <= PIN_TAU_LIMIT_NS:
+        raise LogError(f"pin_tau_ns: {tau:g} ns, the pin must settle within {PIN_TAU_LIMIT_NS:g} ns")
+    return settle
+
+
+def main():
+    try:
+        ac_log = ngspice.run(AC_DECK, "infer_ac")
+        tran_log = ngspice.run(TRAN_DECK, "infer", {"settle_ns": f"{settle_ns(ac_log):.6g}"})
+    except (ngspice.SimulationError, LogError) as error:
+        print(f"infer: {error}", file=sys.stderr)
+        return 1
+
+    # the post reads one run.log, the small-signal part first
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        log.write(ac_log + tran_log)
+    try:
+        values = read_log(ac_log + tran_log, infer_post.NAMES + ("tran_gain_db",))
+    except LogError as error:
+        print(f"infer: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return infer_post.main()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
