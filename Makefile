@@ -26,7 +26,7 @@ build/xschem:
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout logic
 	signoff run signoff/tap_core.toml
 	signoff run signoff/prism_tap.toml
 

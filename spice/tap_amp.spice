@@ -1,6 +1,7 @@
 * tap_amp: tap_core with its inductors, decaps and ground-return network, its interstage open
 * The secondary of the interstage transformer ends at b3_is and the route to the stage-2 base
-* starts at b3, so that the model can measure each stage as a two-port; prism_tap_rf joins them.
+* starts at b3, so that the model can measure each stage as a two-port against the stage-2 ground
+* tap gnd_s2, where the secondary's loop closes; prism_tap_rf joins them.
 * Every inductor is a four-terminal model whose g1 g2 pins join two ground taps.
 * The taps gnd_in, gnd_s1, gnd_s2, gnd_out and gnd_dc meet the pad ground gnd only
 * through those return inductances and the straps below.
@@ -9,7 +10,7 @@
 .include spice/network.inc
 .include spice/routes.inc
 
-.subckt tap_amp rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test b3_is b3
+.subckt tap_amp rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test b3_is b3 gnd_s2
 + lin={l_in_value} lp={l_p_value} ls={l_s_value} kx={k_is_value} lc2={l_c2_value} lout={l_out_value}
 + le1={l_e1_value}
 

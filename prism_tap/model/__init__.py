@@ -1,0 +1,1 @@
+"""The amplifier model: stage networks, compression and the detector, from block simulations."""

@@ -1,0 +1,468 @@
+"""The model bench: block simulations of the core at the corner, then the scikit-rf model."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from prism_tap.model import compression, detector, networks
+from prism_tap.model.networks import ResultError
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "model"
+SHARED = [ROOT / "benches" / "supplies.inc", ROOT / "benches" / "testpin.inc"]
+SPLIT = DECKS / "split.inc"
+
+TONE_HZ = 60e9
+BAND_HZ = (57e9, 64e9)
+
+# Source impedances of the noise runs, R and X in ohm at the tone. The reactances are ideal L
+# and C sized at the tone, so the Lane fit is only well conditioned in a band around it (the
+# noise decks sweep 50 to 70 GHz): far below, both fall towards the 50 ohm source.
+NOISE_SOURCES = ((50, 0), (25, 0), (100, 0), (50, 50), (50, -50))
+NO_CAPACITOR_F = 1e-9
+RETURN_H = 1e-6
+
+# Drive levels, as the output power that the linear cascade would give. Stage 1 is driven at
+# the input levels that reach them, and stage 2 with the b3 amplitudes of the linear cascade at
+# those levels, so both fits cover the same compression at every corner (-35 to -13 dBm in at
+# tt). Four levels fix the four coefficients of each stage's fit, and a fifth would put the
+# slow_cold run past its 3 CPU minutes.
+LINEAR_OUTPUT_DBM = (-16.0, -3.0, 3.0, 6.0)
+CURVE_DBM = (-40.0, -10.0)
+CURVE_STEP_DB = 0.5
+
+# Probes of the tone runs. The detector's are named as in the extracted core.
+STAGE1_NODES = ("v(src)", "v(rf_in)", "v(b3_is)", "v(gnd_s2)")
+STAGE2_NODES = ("v(src)", "v(b3)", "v(gnd_s2)", "v(rf_out)", "v(vcc)", "v(xdut.xcore.x4_bd)",
+                "v(xdut.gnd_dc)", "v(xdut.xcore.det)", "v(xdut.xcore.dm)")
+READOUT = {"vcc": "v(vcc)", "det": "v(xdut.xcore.det)", "dm": "v(xdut.xcore.dm)"}
+DETECTOR_NODES = ("det", "dm", "x4_bd")
+
+# The detector law is fitted where the tester works (-35 dBm in, about -16 dBm out at tt),
+# and checked one level up, where it starts to leave the square law
+DETECTOR_FIT_DBM = -16.0
+DETECTOR_CHECK_DBM = -3.0
+
+RUN_MINUTES = 10
+
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (vector|command)|is not a valid .* line|^\s*undefined parameter|unable to open|"
+    r"too (few|many) parameters for subcircuit|singular matrix|can't find", re.IGNORECASE)
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ngspice runs in the run folder
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.cpu_s = 0.0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(self.spiceinit())
+
+    def spiceinit(self):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in kit_osdi(self.header.read_text())]
+        lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+        return "\n".join(lines) + "\n"
+
+    def deck(self, body, split, parameters):
+        """The body's title line, then the corner, the core, the project's files and the parameters."""
+        title, _, rest = body.read_text().partition("\n")
+        includes = [self.header, self.netlist, *SHARED] + ([SPLIT] if split else [])
+        lines = [title] + [f'.include "{path}"' for path in includes]
+        lines += [f".param {name} = {float(value):.10g}" for name, value in (parameters or {}).items()]
+        return "\n".join(lines) + "\n" + rest
+
+    def run(self, name, body, output, split=True, parameters=None):
+        """Run one deck and return its data file, renamed after the run."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        written = self.folder / output
+        data = self.folder / f"{name}.txt"
+        for stale in (written, data):
+            stale.unlink(missing_ok=True)
+        deck.write_text(self.deck(DECKS / body, split, parameters))
+
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        before = cpu_of_children()
+        with open(log, "w") as file:
+            try:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                      stdout=file, stderr=subprocess.STDOUT, timeout=60 * RUN_MINUTES)
+            except subprocess.TimeoutExpired:
+                raise RunError(f"{name}: ngspice ran past {RUN_MINUTES} minutes; see {log}") from None
+        self.cpu_s += cpu_of_children() - before
+
+        found = log_errors(log.read_text(errors="replace"))
+        if done.returncode != 0 or found:
+            reason = "; ".join(found[:2]) if found else f"exit code {done.returncode}"
+            raise RunError(f"{name}: ngspice failed: {reason}; see {log}")
+        if not written.exists():
+            raise RunError(f"{name}: ngspice wrote no {output}; see {log}")
+        written.rename(data)
+        return data
+
+
+def log_errors(text):
+    """Lines of an ngspice log that make its results worthless."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def kit_osdi(header):
+    """The kit's compiled models, beside the model libraries that the corner header loads."""
+    match = re.search(r"^\.lib\s+(\S+)/models/\S+", header, re.MULTILINE)
+    if not match:
+        raise RunError("the corner header has no .lib line of the kit's models")
+    paths = sorted(Path(match.group(1), "osdi").glob("*.osdi"))
+    if not paths:
+        raise RunError(f"no compiled models in {match.group(1)}/osdi")
+    return paths
+
+
+def check_nodes(netlist, names):
+    """The probed nodes of the extracted core, as its subcircuit names them."""
+    match = re.search(r"^\.subckt\s+tap_core\b(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise RunError("the netlist has no tap_core subcircuit")
+    missing = [name for name in names if not re.search(rf"(?<![\w.]){re.escape(name)}(?![\w.])", match.group(1))]
+    if missing:
+        raise RunError(f"tap_core has no node {', '.join(missing)}")
+
+
+# block simulations
+
+def sparameters(runner):
+    blocks = {}
+    for name, body, split in (("stage1", "stage1_sp.sp", True), ("stage2", "stage2_sp.sp", True),
+                              ("amp", "amp_sp.sp", False)):
+        data = runner.run(f"{name}_sp", body, "sparams.txt", split=split)
+        blocks[name] = networks.read_sparameters(data, name=name)
+    grid = blocks["amp"].f
+    for network in blocks.values():
+        if not np.array_equal(network.f, grid):
+            raise ResultError(f"{network.name}: its frequencies differ from the whole amplifier's")
+        networks.at(network, TONE_HZ)
+    return blocks
+
+
+def noise_source(resistance, reactance):
+    """Series L or C for the reactance at the tone; 1 nF stands for no capacitor."""
+    omega = 2 * np.pi * TONE_HZ
+    inductance = reactance / omega if reactance > 0 else 0.0
+    capacitance = 1 / (omega * -reactance) if reactance < 0 else NO_CAPACITOR_F
+    return {"source_r": float(resistance), "source_l": inductance, "source_c": capacitance}
+
+
+def noise_factors(runner, name, body, split, sources):
+    frequency, factors, admittances = None, [], []
+    for index, (resistance, reactance) in enumerate(sources):
+        parameters = noise_source(resistance, reactance)
+        data = runner.run(f"{name}_noise{index}", body, "noise.txt", split=split, parameters=parameters)
+        table = networks.read_table(data, ("inoise_spectrum",))
+        if frequency is None:
+            frequency = table["frequency"]
+        elif not np.array_equal(frequency, table["frequency"]):
+            raise ResultError(f"{data}: its frequencies differ from the first noise run's")
+        factors.append(networks.noise_factor(table["inoise_spectrum"], resistance))
+        admittances.append(networks.source_admittance(
+            frequency, resistance, parameters["source_l"], parameters["source_c"], RETURN_H))
+    return frequency, np.array(factors), np.array(admittances)
+
+
+def noise_parameters(runner, name, body):
+    frequency, factors, admittances = noise_factors(runner, name, body, True, NOISE_SOURCES)
+    fits = [networks.lane_fit(admittances[:, index], factors[:, index]) for index in range(len(frequency))]
+    fmin, rn, y_opt = (np.array(values) for values in zip(*fits))
+    residual = 10 * np.log10(networks.noise_factor_of(fmin, rn, y_opt, admittances) / factors)
+    return frequency, fmin, rn, y_opt, float(np.max(np.abs(residual)))
+
+
+def read_tone(data, names):
+    table = networks.read_table(data, names)
+    if table["time"][-1] < 2 * compression.CYCLES / TONE_HZ:
+        raise ResultError(f"{data}: the transient is shorter than {2 * compression.CYCLES} cycles")
+    return table
+
+
+def fundamental(table, wave):
+    time = table["time"]
+    return compression.phasor(time, wave, TONE_HZ, time[-1])
+
+
+def stage1_tones(runner, levels):
+    points = []
+    for index, level in enumerate(levels):
+        data = runner.run(f"stage1_tone{index}", "stage1_tone.sp", "tone.txt",
+                          parameters={"drive_v": float(compression.emf_of_dbm(level)), "tone_hz": TONE_HZ})
+        table = read_tone(data, STAGE1_NODES)
+        out_wave = table["v(b3_is)"] - table["v(gnd_s2)"]
+        emf = fundamental(table, table["v(src)"])
+        out = fundamental(table, out_wave)
+        points.append({
+            "level_dbm": level, "emf_v": abs(emf), "in_v": abs(fundamental(table, table["v(rf_in)"])),
+            "out_v": abs(out), "gain": out / emf,
+            "settle_db": compression.settling_db(table["time"], out_wave, TONE_HZ),
+        })
+    return points
+
+
+def readout(table, stop):
+    """Mean supply, det and dm over the cycles ending at stop."""
+    return {key: compression.window_mean(table["time"], table[column], TONE_HZ, stop)
+            for key, column in READOUT.items()}
+
+
+def stage2_tones(runner, levels, drives):
+    points = []
+    for index, (level, drive) in enumerate(zip(levels, drives)):
+        data = runner.run(f"stage2_tone{index}", "stage2_tone.sp", "tone.txt",
+                          parameters={"drive_v": drive, "tone_hz": TONE_HZ})
+        table = read_tone(data, STAGE2_NODES)
+        ground = table["v(gnd_s2)"]
+        b3 = fundamental(table, table["v(b3)"] - ground)
+        out = fundamental(table, table["v(rf_out)"])
+        base = fundamental(table, table["v(xdut.xcore.x4_bd)"] - table["v(xdut.gnd_dc)"])
+
+        # the readings at rest are the operating point at t = 0, where the tone starts
+        stop = table["time"][-1]
+        rest = {key: table[column][0] for key, column in READOUT.items()}
+        ratio = detector.readout_ratio(rest, readout(table, stop))
+        ratio_early = detector.readout_ratio(rest, readout(table, stop - compression.CYCLES / TONE_HZ))
+
+        points.append({
+            "level_dbm": level, "emf_v": abs(fundamental(table, table["v(src)"] - ground)), "in_v": abs(b3),
+            "out_v": abs(out), "gain": out / b3,
+            "settle_db": compression.settling_db(table["time"], table["v(rf_out)"], TONE_HZ),
+            "base_v": abs(base), "ratio": ratio, "ratio_settle_pct": 100 * (ratio - ratio_early) / (ratio - 1),
+        })
+    return points
+
+
+# the model
+
+def linear_cascade(blocks):
+    """The model's S-parameters, and its linear voltage transfers at the tone.
+
+    source_to_b3 runs from the source EMF to b3 with stage 2's input as stage 1's load, and
+    b3_to_out from b3 to rf_out into 50 ohm.
+    """
+    index = networks.at(blocks["stage1"], TONE_HZ)
+    model = networks.cascade(blocks["stage1"], blocks["stage2"])
+    stage2_input = networks.input_impedance(blocks["stage2"])[index]
+    source_to_b3 = (1 + model.s[index, 0, 0]) / 2 * networks.voltage_transfer(blocks["stage1"], stage2_input)[index]
+    b3_to_out = networks.voltage_transfer(blocks["stage2"])[index]
+    return model, complex(source_to_b3), complex(b3_to_out)
+
+
+def drive_levels(blocks):
+    """Input levels in dBm, and the source EMFs that give stage 2 the cascade's linear b3 at each."""
+    index = networks.at(blocks["stage2"], TONE_HZ)
+    model, source_to_b3, _ = linear_cascade(blocks)
+    levels = [level - networks.s21_db(model, TONE_HZ) for level in LINEAR_OUTPUT_DBM]
+    b3 = abs(source_to_b3) * compression.emf_of_dbm(np.array(levels))
+    return levels, (2 * b3 / abs(1 + blocks["stage2"].s[index, 0, 0])).tolist()
+
+
+def build(blocks, stage1_points, stage2_points):
+    """The cascade, with stage 1 against the source EMF and stage 2 against the voltage at b3.
+
+    Stage 1 sees the same 50 ohm source in its own runs as in the cascade, so its curve against
+    the EMF keeps the rise of the rf_in voltage under drive (0.16 dB at -13 dBm at tt, as its
+    input impedance moves) that a curve against v(rf_in) through the linear match would lose.
+    """
+    model, source_to_b3, b3_to_out = linear_cascade(blocks)
+    stage1 = compression.StageFit.fit([p["emf_v"] for p in stage1_points], [p["gain"] for p in stage1_points])
+    stage2 = compression.StageFit.fit([p["in_v"] for p in stage2_points], [p["gain"] for p in stage2_points])
+    return model, compression.Cascade(stage1, stage2, source_to_b3, b3_to_out)
+
+
+def figures(blocks, noise, stage1_points, stage2_points, temp_c):
+    model, cascade = build(blocks, stage1_points, stage2_points)
+    amp = blocks["amp"]
+    index = networks.at(model, TONE_HZ)
+
+    # small signal
+    s21_model = networks.s21_db(model, TONE_HZ)
+    s21_amp = networks.s21_db(amp, TONE_HZ)
+    k, delta = networks.rollett(model)
+    noise_hz, nf_model = networks.nf_db(model)
+    nf_index = int(np.argmin(np.abs(noise_hz - TONE_HZ)))
+    if abs(noise_hz[nf_index] - TONE_HZ) > 1e-6 * TONE_HZ:
+        raise ResultError("the noise frequencies have no point at the tone")
+    values = {
+        "s21_model_60g_db": s21_model,
+        "s21_transistor_60g_db": s21_amp,
+        "s21_error_signed_db": s21_model - s21_amp,
+        "s21_error_db": abs(s21_model - s21_amp),
+        "ripple_model_db": networks.ripple_db(model, *BAND_HZ),
+        "s11_model_max_db": networks.s11_max_db(model, *BAND_HZ),
+        "k_model_min": float(k.min()),
+        "delta_model_max": float(delta.max()),
+        "nf_model_60g_db": float(nf_model[nf_index]),
+        "nf_transistor_60g_db": float(noise["amp_nf_db"][nf_index]),
+        "stage1_s21_60g_db": networks.s21_db(blocks["stage1"], TONE_HZ),
+        "stage2_s21_60g_db": networks.s21_db(blocks["stage2"], TONE_HZ),
+    }
+
+    # compression
+    ip1db = cascade.ip1db_dbm()
+    drops = cascade.stage_drops_db(compression.emf_of_dbm(ip1db))
+    # The tones' own small-signal gain against the S-parameters. Gear at 0.4 ps reads stage 1
+    # about 0.07 dB high, and the fits are taken relative to it, so only compression enters.
+    tone_against_sp = [
+        networks.db20(2 * cascade.stage1.g1 / blocks["stage1"].s[index, 1, 0]),
+        networks.db20(cascade.stage2.g1 / cascade.b3_to_out),
+    ]
+    values.update({
+        "ip1db_dbm": ip1db,
+        "iip3_dbm": cascade.iip3_dbm(),
+        "gain_drop_22_db": cascade.gain_drop_db(-22.0),
+        "am_pm_22_deg": cascade.am_pm_deg(-22.0),
+        "p1db_stage1_drop_db": drops[0],
+        "p1db_stage2_drop_db": drops[1],
+        "p1db_stage": cascade.limiting_stage(ip1db),
+        "tone_against_sp_db": float(compression.worst(tone_against_sp)),
+        "settle_db": compression.worst(p["settle_db"] for p in stage1_points + stage2_points),
+    })
+
+    # detector
+    fitted = [p for p, output in zip(stage2_points, LINEAR_OUTPUT_DBM) if output <= DETECTOR_FIT_DBM]
+    ideality = detector.fit_ideality([p["base_v"] for p in fitted], [p["ratio"] for p in fitted], temp_c)
+    lowest = min(stage2_points, key=lambda p: p["level_dbm"])
+    coupling = lowest["base_v"] / lowest["out_v"]
+    check = stage2_points[LINEAR_OUTPUT_DBM.index(DETECTOR_CHECK_DBM)]
+    law_base = detector.base_amplitude(check["ratio"], ideality, temp_c)
+    values.update({
+        "coupling_ratio": coupling,
+        "detector_ideality": ideality,
+        "effective_coupling": coupling / ideality,
+        "detector_law_error_db": float(networks.db20(law_base / check["base_v"])),
+        "detector_settle_pct": compression.worst(p["ratio_settle_pct"] for p in stage2_points),
+    })
+
+    curves = datasheet(model, amp, noise_hz, nf_model, noise["amp_nf_db"], cascade, stage1_points,
+                       stage2_points, ideality, temp_c)
+    return values, curves
+
+
+def datasheet(model, amp, noise_hz, nf_model, nf_amp, cascade, stage1_points, stage2_points, ideality, temp_c):
+    stage1_gain = cascade.stage1.g1
+    stage2_gain = cascade.stage2.g1
+    top = min(CURVE_DBM[1], float(compression.dbm_of_emf(cascade.top_emf())))
+    curve = np.arange(CURVE_DBM[0], top + 1e-9, CURVE_STEP_DB)
+    return {
+        "sparameters": {
+            "frequency_ghz": (model.f / 1e9).tolist(),
+            "s21_model_db": networks.db20(model.s[:, 1, 0]).tolist(),
+            "s21_transistor_db": networks.db20(amp.s[:, 1, 0]).tolist(),
+            "s11_model_db": networks.db20(model.s[:, 0, 0]).tolist(),
+            "s11_transistor_db": networks.db20(amp.s[:, 0, 0]).tolist(),
+        },
+        "noise": {
+            "frequency_ghz": (noise_hz / 1e9).tolist(),
+            "nf_model_db": np.asarray(nf_model).tolist(),
+            "nf_transistor_db": np.asarray(nf_amp).tolist(),
+        },
+        "compression": {
+            "input_dbm": curve.tolist(),
+            "top_dbm": top,
+            "output_dbm": [float(cascade.output_dbm(level)) for level in curve],
+            "gain_drop_db": [cascade.gain_drop_db(level) for level in curve],
+            "am_pm_deg": [cascade.am_pm_deg(level) for level in curve],
+            "stage1": [{
+                "available_dbm": p["level_dbm"], "rf_in_v": p["in_v"], "out_v": p["out_v"],
+                "out_dbm": float(compression.dbm_of_peak(p["out_v"])),
+                "drop_db": float(-networks.db20(p["gain"] / stage1_gain)),
+            } for p in stage1_points],
+            "stage2": [{
+                "cascade_dbm": p["level_dbm"], "b3_v": p["in_v"], "out_v": p["out_v"],
+                "out_dbm": float(compression.dbm_of_peak(p["out_v"])),
+                "drop_db": float(-networks.db20(p["gain"] / stage2_gain)),
+            } for p in stage2_points],
+            "form": "A_out = g1 A (1 + c3 A^2 + c5 A^4 + c7 A^6), complex",
+            "fits": {
+                name: {**{key: [value.real, value.imag] for key, value in
+                          (("g1", fit.g1), ("c3", fit.c3), ("c5", fit.c5), ("c7", fit.c7))}, "top_v": fit.top}
+                for name, fit in (("stage1_emf", cascade.stage1), ("stage2_b3", cascade.stage2))
+            },
+        },
+        "detector": detector.transfer([p["out_v"] for p in stage2_points], [p["base_v"] for p in stage2_points],
+                                      [p["ratio"] for p in stage2_points], ideality, temp_c),
+    }
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment_value("SIGNOFF_DIR"))
+        header = Path(environment_value("SIGNOFF_HEADER"))
+        netlist = Path(environment_value("SIGNOFF_NETLIST"))
+        temp_c = float(environment_value("SIGNOFF_TEMP"))
+        check_nodes(netlist.read_text(), DETECTOR_NODES)
+        runner = Runner(folder, header, netlist)
+
+        # S-parameters, then the noise parameters of each stage, and the whole amplifier's NF
+        blocks = sparameters(runner)
+        noise = {}
+        for name in ("stage1", "stage2"):
+            noise_hz, fmin, rn, y_opt, residual = noise_parameters(runner, name, f"{name}_noise.sp")
+            blocks[name] = networks.with_noise(blocks[name], noise_hz, fmin, rn, y_opt)
+            noise[f"{name}_residual_db"] = residual
+        amp_hz, amp_factor, _ = noise_factors(runner, "amp", "amp_noise.sp", False, NOISE_SOURCES[:1])
+        if not np.array_equal(amp_hz, noise_hz):
+            raise ResultError("the whole amplifier's noise frequencies differ from the stages'")
+        noise["amp_nf_db"] = 10 * np.log10(amp_factor[0])
+
+        # the Touchstone files are the block results that the model reads
+        for name, network in blocks.items():
+            networks.write_touchstone(network, folder / f"{name}.s2p")
+        blocks = {name: networks.read_touchstone(folder / f"{name}.s2p") for name in blocks}
+
+        levels, drives = drive_levels(blocks)
+        stage1_points = stage1_tones(runner, levels)
+        stage2_points = stage2_tones(runner, levels, drives)
+        values, curves = figures(blocks, noise, stage1_points, stage2_points, temp_c)
+    except (ResultError, RunError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    values["noise_fit_residual_db"] = max(noise["stage1_residual_db"], noise["stage2_residual_db"])
+    values["cpu_s"] = runner.cpu_s
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        print(f"model: not finite: {', '.join(bad)}", file=sys.stderr)
+        return 1
+
+    curves["figures"] = values
+    (folder / "model.json").write_text(json.dumps(curves, indent=1) + "\n")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
