@@ -280,6 +280,128 @@ Fix. ``op``, ``testen`` and ``kick`` probe inner nets by their extracted names
 (v(xdut.xcore.x1_e2)). Every sign-off run simulates the extracted core, and a run of these
 benches with ``--schematic`` would need the dotted names back.
 
+Model of the amplifier read 1.7 dB low
+--------------------------------------
+
+The model cascades stage 1 (rf_in to the secondary's hot end b3_is) and stage 2 (b3 to rf_out)
+as two-ports that the ``model`` bench measures on ``tap_amp``, the amplifier with its interstage
+open and joined for DC by an ideal bias tee of the bench.
+
+Cause. The interstage ports and the terminations of the idle half first returned to the pad
+ground, so each half took in the 10 pH strap from gnd_s2 to the pad, and the cascade read 1.7 dB
+below the whole amplifier at tt (``signoff sim ... model --corner tt``, first version of the
+bench).
+
+Fix. The ports return to the stage-2 ground tap, where the secondary's loop closes in the whole
+amplifier, now a pin of tap_amp (gnd_s2). The model then reads 0.12 to 0.18 dB below the
+transistors. A four-port of the split amplifier joined by scikit-rf gives the whole amplifier's
+S21 exactly (19.480 dB both), so what is left is the paths that the two-block cascade cannot
+hold, through the ground and bias between the halves (rf_in to rf_out at -19.6 dB, stage 2 back
+to b3_is). The model keeps the two-block form, since that is what lets each stage carry its own
+compression and noise.
+
+Model compression against the transistors
+-----------------------------------------
+
+The model fits each stage's describing function at 60 GHz (four tone levels, 2 ns each) with the
+memoryless form A_out = g1 A (1 + c3 A^2 + c5 A^4 + c7 A^6), complex so that it carries AM-PM.
+A fifth-order form left 0.1 dB of error at stage 2's knee just below P1dB, and tanh, Rapp and
+clipped-cubic forms were worse (0.08 to 0.35 dB). The seventh-order fit agreed with a separate
+eight-level run at tt within 0.007 dB.
+
+The model compresses less than the transistors: at -22 dBm its gain drop is 0.27 dB at tt and
+0.16 dB at slow_hot, against 0.35 and 0.32 dB from ``compress`` on the whole amplifier. Stage 1's
+tones run into the 50 ohm port, while in the amplifier it drives stage 2's input of about
+10 - j27 ohm, where a scratch whole-amplifier transient at tt showed it dropping 0.14 dB against
+0.07 dB into 50 ohm. Stage 2 drops 0.18 dB in both. We estimate (not a run) that the model's P1dB
+is optimistic by up to 1 dB. Even so the least margin, at fast_cold (-19.2 dBm), would be about
+1.8 dB. Loading
+stage 1's tone runs with a network standing for stage 2's input would close most of the gap and
+is not done. The datasheet prints both figures side by side.
+
+Gear at 0.4 ps also reads stage 1's tone gain 0.07 dB high and 2.5 degrees late against .sp (the
+error falls as the square of the step, 0.02 dB at 0.2 ps). The model normalises each stage to
+its own smallest tone, so this cancels in the model. ``compress`` compares a transient with .ac
+directly, so its gain drop carries about 0.07 dB of it.
+
+The planted model fault
+-----------------------
+
+The circuit fault that the model must catch was looked for among slips in ``tap_amp.spice``, with
+``compress`` at fast_cold on the extracted core as the quick check (scratch copies of the
+project). L_out given L_c2's value raised S21 to 24.7 dB but left the gain drop at -22 dBm at
+0.42 dB. vcas1 and vcas2 swapped on the core's instance line gave 0.65 dB at fast_cold and
+0.30 dB at slow_hot, and the core's vcas2 pin strapped to vcc gave 0.44 dB. The design holds
+each of these, so none makes a fault that a row catches.
+
+The fault kept is the cold end of the interstage secondary wired to vb1 instead of vb3, as if
+the two bias nets were swapped at the transformer. Stage 2 then takes its base bias from the
+stage-1 replica, which has no emitter degeneration, and Q3 falls to 4.1 mA at tt against 9.1 mA
+(``op``). The gain drop at -22 dBm is 2.0 dB at fast_cold, and the model puts the input P1dB at
+-25.9 dBm there, so ``p1db`` catches it (``signoff sim ... model --corner fast_cold`` on a
+patched copy).
+
+tap_ctrl in the transient: one analysis a run
+---------------------------------------------
+
+Cause. ngspice's d_cosim serves Icarus for one analysis only. In scratch decks with a small
+counter, a second transient after the first hung, an .ac after a transient crashed ngspice,
+and after an operating point every later analysis ran with the co-simulator's inputs and
+outputs gone (``mismatched XSPICE/co-simulator input counts: 5/0``). The first ``infer`` deck
+through tap_ctrl ran its transient twice for the same reason (a ``.tran`` line beside a ``run``)
+and the second stopped on timestep too small.
+
+Fix. ``infer`` is a command bench of two decks. ``infer_ac.sp`` holds the enables statically and
+gives S21 at 60 GHz and the pin's time constant. ``infer.sp`` is a single transient in which the
+tester resets tap_ctrl, selects dm, then det, and turns the -35 dBm tone on, each reading held
+for five pin time constants. The RF-off readings come from that transient now, with tap_ctrl
+selecting, and the post refuses any reading taken while the wrong gate, or a second gate, is on.
+``mode`` is one transient as well, with the tester's relay putting the 1.0 V force channel on
+the pin for the current readings. Note also that d_cosim puts the first node of a bridge list on
+the top bit of the Verilog vector, so the lists in ``prism_tap.spice`` run from sel1 down to
+clk.
+
+CPU time of the transient through tap_ctrl
+-------------------------------------------
+
+Cause. XSPICE lowers trtol to 1 for its A devices, so the RF-on part of ``infer`` took more steps
+than the fixed 0.4 ps step of the static deck. On the infer deck at tt with the tone delayed by
+40 ns (scratch runs from the sign-off's run folder): fixed 0.4 ps, det_on 1.07420 V in 98 s;
+tmax 20 ps and trtol 1, 1.07417 V in 185 s; trtol 7, 1.07480 V in 108 s, 0.6 mV off, about
+0.13 dB of inferred gain; a zero-valued source with a breakpoint every 0.4 ps to hold the step,
+1.07457 V in 425 s.
+
+Fix. ``xtrtol=2`` with tmax 20 ps: det_on 1.07422 V in 164 s. The RF-off part runs coarse, and
+the whole ``infer`` run took 6.5 CPU minutes at slow_cold, the corner with the slowest pin
+(``signoff sim ... infer --corner slow_cold``, at commit 63b8a98, gain error 0.30 dB).
+
+tap_ctrl's output stage counted as a schematic
+----------------------------------------------
+
+Cause. Each enable flop of tap_ctrl drives its level shifter through the kit's sg13g2_buf_2 at
+transistor level. signoff supplied that cell from the kit's SPICE and then judged every row
+of the ``mode`` bench "met on the schematic".
+
+Fix. A ``[[cell]]`` entry for sg13g2_buf_2 with the kit's SPICE as schematic and
+``parasitics = "c"``, so the sign-off simulates the cell as the kit draws it, extracted. The
+``infer`` command lists it in its cells beside tap_core.
+
+Logic flow
+----------
+
+tap_ctrl runs through the kit's stock OpenROAD flow (``tools/flow_bench.py``, ``make flow``) at
+slow and fast corners with a 5% derate. Four points needed care. The stock ``make drc`` reports
+15 density errors on the bare 150 um block, since the chip-wide density rules (Activ, GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2) need fill that the stock flow does not place. The
+flow script therefore runs the same deck (``sg13g2_minimal.lydrc``) with its density rules off
+and leaves density to the chip's fill and DRC, so density is not checked here. The platform's
+copies of the Liberty files are an older revision (0.1.3) than the kit's (0.1.4), so the
+configuration uses the kit's for every corner and for synthesis. The platform finds ABC's
+clock period by searching the SDC for ``set clk_period N``, so the SDC keeps that exact line.
+SDC_FILE is unset in the clock-tree step, so the configuration passes the path to the post-tree
+script under its own name. In the testbench, ``before`` is a SystemVerilog keyword, which
+iverilog rejects as a variable name.
+
 CPU time of the benches
 -----------------------
 

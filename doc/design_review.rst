@@ -6,7 +6,7 @@ found S1 to S4, both by working cases by hand from the plan and the specificatio
 simulated. The first schematic was then read cell by cell with its benches and a few scratch
 runs (M1 to M4), and the revised plan was reviewed again by hand (V1 to V5). Each row names the
 fix and the run that now covers the case. A case whose part is not built yet is on the pending
-list of the sign-off (``signoff/pending``) and says so here.
+list of the sign-off (``signoff/pending``) and says so here; none is left.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ list of the sign-off (``signoff/pending``) and says so here.
      - The output stage runs at 9 mA (twelve Q3 units and two 6-emitter Q4 devices), from a
        bias that does not fall at cold, with emitter degeneration and the 50 ohm load as the
        only real part of its load line.
-     - ``compress`` at every corner on the extracted core; ``p1db`` needs the model (pending)
+     - ``compress`` at every corner on the extracted core; ``p1db`` from the model, every corner
    * - R6
      - The RF swing lifts the top cascode over 1.5 V at fast_cold.
      - high
@@ -64,9 +64,10 @@ list of the sign-off (``signoff/pending``) and says so here.
    * - R8
      - Stepping tap_ctrl through four readings at 0.4 ps costs 4 to 7 CPU minutes a run.
      - medium
-     - ``infer`` drives the enables statically, takes the RF-off readings from operating points
-       and runs one RF-on transient of five pin time constants. Planted faults aim at ``sp``.
-       The extracted core is simulated with its MOS fingers merged.
+     - ``infer`` runs one transient in which tap_ctrl selects dm, then det, before the tone comes
+       on; the RF-off part runs at a coarse step, and only the RF-on part of five pin time
+       constants runs fine. Planted circuit faults aim at ``sp`` and the model. The extracted core
+       is simulated with its MOS fingers merged.
      - CPU time of each bench in the design notes
    * - R9
      - An .sp analysis has no clock, so an enabled run could equal a disabled one.
@@ -87,8 +88,8 @@ list of the sign-off (``signoff/pending``) and says so here.
      - high
      - The stage-2 feed resistor, vcas2 at vcc - 50 mV and a load line near 50 ohm give Q4 about
        0.7 V of swing under 1.5 V. The gain at -22 dBm is within 0.4 dB of S21 at every corner
-       on the extracted core.
-     - ``op`` (Vce under the tone), ``compress``; ``p1db`` pending with the model
+       on the extracted core, and the model puts the input P1dB at -19.2 dBm at fast_cold.
+     - ``op`` (Vce under the tone), ``compress``; ``p1db`` (model), every corner
    * - S3
      - K and delta can pass while an inner node oscillates, hidden behind the cascodes.
      - high
@@ -98,9 +99,13 @@ list of the sign-off (``signoff/pending``) and says so here.
    * - S4
      - No figure covers the current sense, and no bench runs tap_ctrl into the mux.
      - medium
-     - ``op`` now reads the sense current with the test pin forced to 1.0 V and holds it to
-       (Ic1 + Ic3)/100 within 10%. The mode-change bench through tap_ctrl waits for tap_ctrl.
-     - ``sense`` row; mode-change bench pending with tap_ctrl
+     - ``op`` reads the sense current with the test pin forced to 1.0 V and holds it to
+       (Ic1 + Ic3)/100 within 10%. The ``mode`` bench runs tap_ctrl in Icarus through d_cosim
+       into tap_core, steps sel through 0, 1, 2, 3 and back with the RF off, and holds the
+       sense current, det and dm at the pin, the idle pin current, and the gap between two
+       selections; ``infer`` also selects through tap_ctrl.
+     - ``sense`` row; ``mode_sense``, ``mode_det``, ``mode_dm``, ``mode_idle``, ``mode_off``,
+       ``mode_overlap`` and ``mode_break``, every corner
    * - M1
      - Input P1dB near -26.5, -22.5 and -29 dBm at tt, slow_hot and fast_cold: a 36 ohm rppd
        across L_c2 took more than half of Q4's signal current, and S21 spread 12.5 dB.
@@ -109,8 +114,8 @@ list of the sign-off (``signoff/pending``) and says so here.
        stage-2 emitter degeneration; a 22 pH stage-1 emitter inductor; stage-2 bias from a
        plain copy of the reference. S21 spans 16.7 to 22.0 dB on the schematic and 16.0 to
        22.1 dB on the extracted core, and the gain drop at -22 dBm is 0.32 to 0.38 dB.
-     - ``compress`` row (gain drop at -22 dBm at most 1 dB), every corner; ``p1db`` pending with
-       the model
+     - ``compress`` row (gain drop at -22 dBm at most 1 dB) and ``p1db`` (model), every
+       corner
    * - M2
      - The worst of 12 mismatch samples at slow_hot was 12.78 dB, with no room for extraction.
      - high
@@ -149,8 +154,8 @@ list of the sign-off (``signoff/pending``) and says so here.
      - The test pin was loaded too lightly for the infer timing.
      - high
      - ``infer`` loads the pin with its pad, the kit's ESD diodes and a stated tester
-       capacitance (``benches/testpin.inc``, which every bench includes), with RF-off readings
-       from operating points and one RF-on run with det selected for five pin time constants.
+       capacitance (``benches/testpin.inc``, which every bench includes). Each reading, RF off
+       and RF on, is held for five pin time constants, measured at each corner.
      - ``infer`` and ``infer_mismatch``
    * - V5
      - The plan's CPU shares did not add up.

@@ -3,11 +3,12 @@
 import os
 import sys
 
-from prism_tap import infer_post, ngspice
+from prism_tap import infer_post
 from prism_tap.infer_post import LogError, read_log
+from prism_tap.ngspice import ROOT, RunError, corner_runner
 
-AC_DECK = "benches/infer_ac.sp"
-TRAN_DECK = "benches/infer.sp"
+AC_DECK = ROOT / "benches" / "infer_ac.sp"
+TRAN_DECK = ROOT / "benches" / "infer.sp"
 
 # The transient grows with the pin's time constant; past this the pin is too slow for a tester.
 PIN_TAU_LIMIT_NS = 10.0
@@ -25,23 +26,20 @@ def settle_ns(log):
 
 def main():
     try:
-        ac_log = ngspice.run(AC_DECK, "infer_ac")
-        tran_log = ngspice.run(TRAN_DECK, "infer", {"settle_ns": f"{settle_ns(ac_log):.6g}"})
-    except (ngspice.SimulationError, LogError) as error:
+        runner = corner_runner()
+        ac_log = runner.run("infer_ac", AC_DECK)
+        tran_log = runner.run("infer_tran", TRAN_DECK, parameters={"settle_ns": settle_ns(ac_log)})
+        values = read_log(ac_log + tran_log, infer_post.NAMES + ("tran_gain_db",))
+    except (RunError, LogError) as error:
         print(f"infer: {error}", file=sys.stderr)
         return 1
 
     # the post reads one run.log, the small-signal part first
-    folder = os.environ["SIGNOFF_DIR"]
-    with open(os.path.join(folder, "run.log"), "w") as log:
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log"), "w") as log:
         log.write(ac_log + tran_log)
-    try:
-        values = read_log(ac_log + tran_log, infer_post.NAMES + ("tran_gain_db",))
-    except LogError as error:
-        print(f"infer: {error}", file=sys.stderr)
-        return 1
     for name, value in values.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {runner.cpu_s:.1f}")
     return infer_post.main()
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from prism_tap import ngspice
 from prism_tap.model import bench, networks
 from prism_tap.model.networks import ResultError
 
@@ -12,11 +13,11 @@ DECKS = Path(__file__).parents[1] / "benches" / "model"
 
 
 def test_log_errors():
-    assert bench.log_errors((CASES / "model_good.log").read_text()) == []
-    found = bench.log_errors((CASES / "model_failed.log").read_text())
+    assert ngspice.log_errors((CASES / "model_good.log").read_text()) == []
+    found = ngspice.log_errors((CASES / "model_failed.log").read_text())
     assert found == ["Error: no such vector xdut.xcore.x4_bdd"]
-    assert bench.log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
-    assert bench.log_errors("tran simulation(s) aborted\n")
+    assert ngspice.log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
+    assert ngspice.log_errors("tran simulation(s) aborted\n")
 
 
 def test_check_nodes():
@@ -34,9 +35,9 @@ def test_kit_osdi(tmp_path):
     for name in ("psp103.osdi", "r3_cmc.osdi"):
         (tmp_path / "osdi" / name).write_text("")
     header = f"* tt\n.lib {tmp_path}/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
-    assert [path.name for path in bench.kit_osdi(header)] == ["psp103.osdi", "r3_cmc.osdi"]
+    assert [path.name for path in ngspice.kit_osdi(header)] == ["psp103.osdi", "r3_cmc.osdi"]
     with pytest.raises(bench.RunError):
-        bench.kit_osdi("* tt\n.temp 27\n")
+        ngspice.kit_osdi("* tt\n.temp 27\n")
 
 
 def test_deck_starts_with_its_title_then_the_includes(tmp_path):
@@ -44,8 +45,8 @@ def test_deck_starts_with_its_title_then_the_includes(tmp_path):
     (tmp_path / "osdi" / "psp103.osdi").write_text("")
     header = tmp_path / "header.spice"
     header.write_text(f".lib {tmp_path}/models/cornerHBT.lib hbt_typ\n")
-    runner = bench.Runner(tmp_path / "run", header, tmp_path / "cells.spice")
-    text = runner.deck(DECKS / "stage2_tone.sp", True, {"drive_v": 0.25, "tone_hz": 60e9})
+    runner = ngspice.Runner(tmp_path / "run", header, tmp_path / "cells.spice", includes=bench.SHARED)
+    text = runner.deck(DECKS / "stage2_tone.sp", [bench.SPLIT], {"drive_v": 0.25, "tone_hz": 60e9})
     lines = text.splitlines()
     assert lines[0] == (DECKS / "stage2_tone.sp").read_text().splitlines()[0]
     includes = [line.split('"')[1] for line in lines if line.startswith(".include")]

@@ -3,14 +3,13 @@
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from prism_tap.model import compression, detector, networks
+from prism_tap.ngspice import RunError, Runner
 from prism_tap.model.networks import ResultError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -49,92 +48,9 @@ DETECTOR_NODES = ("det", "dm", "x4_bd")
 DETECTOR_FIT_DBM = -16.0
 DETECTOR_CHECK_DBM = -3.0
 
-RUN_MINUTES = 10
-
-ERROR = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such (vector|command)|is not a valid .* line|^\s*undefined parameter|unable to open|"
-    r"too (few|many) parameters for subcircuit|singular matrix|can't find", re.IGNORECASE)
-
-
-class RunError(RuntimeError):
-    pass
-
-
-# ngspice runs in the run folder
-
-class Runner:
-    def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.cpu_s = 0.0
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(self.spiceinit())
-
-    def spiceinit(self):
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-        lines += [f"osdi {path}" for path in kit_osdi(self.header.read_text())]
-        lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-        return "\n".join(lines) + "\n"
-
-    def deck(self, body, split, parameters):
-        """The body's title line, then the corner, the core, the project's files and the parameters."""
-        title, _, rest = body.read_text().partition("\n")
-        includes = [self.header, self.netlist, *SHARED] + ([SPLIT] if split else [])
-        lines = [title] + [f'.include "{path}"' for path in includes]
-        lines += [f".param {name} = {float(value):.10g}" for name, value in (parameters or {}).items()]
-        return "\n".join(lines) + "\n" + rest
-
-    def run(self, name, body, output, split=True, parameters=None):
-        """Run one deck and return its data file, renamed after the run."""
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        written = self.folder / output
-        data = self.folder / f"{name}.txt"
-        for stale in (written, data):
-            stale.unlink(missing_ok=True)
-        deck.write_text(self.deck(DECKS / body, split, parameters))
-
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
-        before = cpu_of_children()
-        with open(log, "w") as file:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                                      stdout=file, stderr=subprocess.STDOUT, timeout=60 * RUN_MINUTES)
-            except subprocess.TimeoutExpired:
-                raise RunError(f"{name}: ngspice ran past {RUN_MINUTES} minutes; see {log}") from None
-        self.cpu_s += cpu_of_children() - before
-
-        found = log_errors(log.read_text(errors="replace"))
-        if done.returncode != 0 or found:
-            reason = "; ".join(found[:2]) if found else f"exit code {done.returncode}"
-            raise RunError(f"{name}: ngspice failed: {reason}; see {log}")
-        if not written.exists():
-            raise RunError(f"{name}: ngspice wrote no {output}; see {log}")
-        written.rename(data)
-        return data
-
-
-def log_errors(text):
-    """Lines of an ngspice log that make its results worthless."""
-    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
-
-
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def kit_osdi(header):
-    """The kit's compiled models, beside the model libraries that the corner header loads."""
-    match = re.search(r"^\.lib\s+(\S+)/models/\S+", header, re.MULTILINE)
-    if not match:
-        raise RunError("the corner header has no .lib line of the kit's models")
-    paths = sorted(Path(match.group(1), "osdi").glob("*.osdi"))
-    if not paths:
-        raise RunError(f"no compiled models in {match.group(1)}/osdi")
-    return paths
+def block_run(runner, name, body, output, split=True, parameters=None):
+    """One deck of benches/model, with the split fixture unless it is the whole amplifier."""
+    return runner.run(name, DECKS / body, output, extra=[SPLIT] if split else [], parameters=parameters)
 
 
 def check_nodes(netlist, names):
@@ -153,7 +69,7 @@ def sparameters(runner):
     blocks = {}
     for name, body, split in (("stage1", "stage1_sp.sp", True), ("stage2", "stage2_sp.sp", True),
                               ("amp", "amp_sp.sp", False)):
-        data = runner.run(f"{name}_sp", body, "sparams.txt", split=split)
+        data = block_run(runner, f"{name}_sp", body, "sparams.txt", split=split)
         blocks[name] = networks.read_sparameters(data, name=name)
     grid = blocks["amp"].f
     for network in blocks.values():
@@ -175,7 +91,7 @@ def noise_factors(runner, name, body, split, sources):
     frequency, factors, admittances = None, [], []
     for index, (resistance, reactance) in enumerate(sources):
         parameters = noise_source(resistance, reactance)
-        data = runner.run(f"{name}_noise{index}", body, "noise.txt", split=split, parameters=parameters)
+        data = block_run(runner, f"{name}_noise{index}", body, "noise.txt", split=split, parameters=parameters)
         table = networks.read_table(data, ("inoise_spectrum",))
         if frequency is None:
             frequency = table["frequency"]
@@ -210,7 +126,7 @@ def fundamental(table, wave):
 def stage1_tones(runner, levels):
     points = []
     for index, level in enumerate(levels):
-        data = runner.run(f"stage1_tone{index}", "stage1_tone.sp", "tone.txt",
+        data = block_run(runner, f"stage1_tone{index}", "stage1_tone.sp", "tone.txt",
                           parameters={"drive_v": float(compression.emf_of_dbm(level)), "tone_hz": TONE_HZ})
         table = read_tone(data, STAGE1_NODES)
         out_wave = table["v(b3_is)"] - table["v(gnd_s2)"]
@@ -233,7 +149,7 @@ def readout(table, stop):
 def stage2_tones(runner, levels, drives):
     points = []
     for index, (level, drive) in enumerate(zip(levels, drives)):
-        data = runner.run(f"stage2_tone{index}", "stage2_tone.sp", "tone.txt",
+        data = block_run(runner, f"stage2_tone{index}", "stage2_tone.sp", "tone.txt",
                           parameters={"drive_v": drive, "tone_hz": TONE_HZ})
         table = read_tone(data, STAGE2_NODES)
         ground = table["v(gnd_s2)"]
@@ -423,7 +339,7 @@ def main():
         netlist = Path(environment_value("SIGNOFF_NETLIST"))
         temp_c = float(environment_value("SIGNOFF_TEMP"))
         check_nodes(netlist.read_text(), DETECTOR_NODES)
-        runner = Runner(folder, header, netlist)
+        runner = Runner(folder, header, netlist, includes=SHARED)
 
         # S-parameters, then the noise parameters of each stage, and the whole amplifier's NF
         blocks = sparameters(runner)

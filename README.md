@@ -36,7 +36,11 @@ fix, and the CPU time of each bench).
 | `tap_det` | xschem | Qd and its dummy Qdm, cap_cmim divider, rppd loads, 500 MHz output pole |
 | `tap_mux` | xschem | sense mirror to (Ic1 + Ic3)/100, three hv transmission gates, three level shifters |
 | `tap_core` | xschem, Magic layout (`layout/`) | the five blocks above, drawn as one cell, with every port a pin on metal |
-| `prism_tap` | SPICE (`spice/prism_tap.spice`) | tap_core, every inductor, every decap and the ground-return network |
+| `tap_amp` | SPICE (`spice/tap_amp.spice`) | tap_core, every inductor, every decap and the ground-return network, with the interstage open at b3 so that the model can measure each stage |
+| `prism_tap_rf` | SPICE | tap_amp with its interstage joined: the amplifier and its test path, the enables as pins |
+| `tap_ctrl` | SystemVerilog (`rtl/`), OpenROAD flow (`flow/`) | synchronises test_en and sel to clk, decodes them one-hot into the three enables, breaks before it makes, resets to all off |
+| `prism_tap` | SPICE (`spice/prism_tap.spice`) | prism_tap_rf with tap_ctrl, whose compiled image runs in Icarus through ngspice's d_cosim; the pins of the pin table |
+| model | Python (`prism_tap/model/`) | scikit-rf cascade of the two stages from block simulations at each corner: gain, match, noise, compression (input P1dB, IIP3) and the detector transfer |
 
 ## Results
 
@@ -83,19 +87,21 @@ From `signoff run signoff/prism_tap.toml` in CI at commit e1d044e, with tap_core
 | compress | at most 1 | dB | 0.3523 | 0.3247 | 0.38 | 0.373 | extracted |
 <!-- end of results -->
 
-## Not built yet
+## Model and test mode
 
-The Python model (gain, match, noise, compression and detector transfer) and the test-mode
-logic tap_ctrl are not built yet, and with them the input P1dB and IIP3 rows, the model's
-agreement with the transistors, the mode-change bench and the planted model and logic faults.
-Until tap_ctrl exists, prism_tap takes the three enables en_sense, en_det and en_dm as pins in
-place of clk, rst_n, test_en and sel. The `compress` row stands for the input P1dB on
-transistors until then. Each open item stands in `signoff/pending` with its reason.
+The `model` bench measures each stage with its passives as a two-port at the corner (S-parameters
+from 1 to 120 GHz, noise parameters from 50 to 70 GHz, and tones at 60 GHz at four levels),
+cascades them with scikit-rf, and prints the input P1dB, the IIP3 and the model's S21 less the
+transistors' at 60 GHz. The `infer` bench runs tap_ctrl in Icarus through d_cosim, which selects
+dm and then det at the test pin, and the tester procedure (`prism_tap/tester.py`) turns the
+readings into the gain. The `mode` bench steps sel through every value with the RF off. The
+generated datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, KLayout, Magic, Python 3.11 and
-`signoff`, the sign-off command installed on the design machines. Only a run whose last line is
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice (with d_cosim and Icarus'
+libvvp), xschem, KLayout, Magic, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3.11 and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the
 pending list (`signoff/pending`), which is printed at the end of CI.
 
@@ -104,17 +110,23 @@ Set up and run the main job (netlists, then every bench at every corner):
     python3 -m pip install -r requirements.txt
     make signoff
 
-Run the tests (pytest on the tester procedure, then the whole sign-off):
+Run the tests (pytest on the tester procedure, the model, the logic benches' and the flow's
+report readers, then the whole sign-off):
 
     make test
 
-Refresh the results table and the plot after a full run:
+Refresh the results table, the plots and the datasheet after a full run:
 
     make datasheet
 
 One bench at one corner while designing:
 
-    make netlist layout && signoff sim signoff/prism_tap.toml sp --corner tt
+    make netlist layout logic && signoff sim signoff/prism_tap.toml sp --corner tt
+
+tap_ctrl alone, its testbenches in Icarus and its flow:
+
+    make logic-bench
+    make flow
 
 Draw and check tap_core alone, and refresh its layout plot:
 
