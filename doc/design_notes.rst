@@ -405,11 +405,13 @@ iverilog rejects as a variable name.
 CPU time of the benches
 -----------------------
 
-User CPU seconds of one ngspice run of each bench deck on the extracted core (fingers
-merged), as the sign-off wrote it in the CI run, rerun from its run folder with
-``/usr/bin/time`` on this machine, eight at a time and one thread each. The first schematic's
-figures are kept for comparison; its ``op`` then ran four 1.2 ns transients at 0.2 ps, and
-later four 0.6 ns transients at 0.4 ps, which left its largest Vce unchanged.
+User CPU seconds of one run of each bench on the extracted core (fingers merged), one thread
+each, eight at a time on this machine. The deck benches were rerun from the sign-off's run
+folders with ``/usr/bin/time`` at commit e1d044e and are unchanged since. ``infer`` and ``model``
+print their own ngspice time (``cpu_s``); ``infer`` at tt is the range of its 12 mismatch samples
+in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` are from
+``signoff sim`` runs at commits 63b8a98 to 720f217, between which the circuit did not change. The first schematic's figures are kept for comparison; its
+``op`` then ran four 1.2 ns transients at 0.2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -417,45 +419,76 @@ later four 0.6 ns transients at 0.4 ps, which left its largest Vce unchanged.
    * - bench
      - tt (s)
      - slow_hot (s)
+     - other corners (s)
      - first schematic, tt (s)
    * - sp
      - 0.5
      - 0.7
+     -
      - 0.4
    * - noise
      - (not run at tt)
      - 0.5
+     -
      - (not run at tt)
    * - op
      - 14.0
      - 14.6
+     -
      - 45.7
-   * - infer
-     - 97.7
-     - 112.9
+   * - infer (small-signal deck and the transient through tap_ctrl)
+     - 167 to 233
+     - 209
+     - 383 slow_cold, 166 fast_cold
      - 76.6
    * - testen
      - 1.1
      - 1.6
+     -
      - 0.7
    * - compress
      - 27.6
      - 26.3
+     -
      - (no bench)
    * - kick
      - 3.2
      - 3.5
+     -
      - 3.9
    * - passives
      - 0.2
      - 0.2
+     -
      - 0.3
+   * - mode
+     - 29
+     -
+     - 34 slow_cold
+     - (no bench)
+   * - model
+     - 120
+     - 133
+     - 157 slow_cold, 140 fast_cold
+     - (no bench)
+   * - logic (no corners)
+     - under 1
+     -
+     -
+     - (no bench)
+   * - flow (no corners, 54 s of wall time on 2 cores)
+     - 64
+     -
+     -
+     - (no bench)
 
-Most of a CI run is the 16 ``infer`` runs (four corners and 12 mismatch samples at tt), about
-28 CPU minutes, then ``compress`` and the 28 ``sp`` runs. DRC, LVS and extraction of tap_core
-take about 15 s. The whole CI run from a clean clone with an empty HOME (``.ci/run`` at commit
-e1d044e) took 5 min 10 s of wall time and 33.5 CPU minutes on 8 cores, against 3 to 4 minutes
-and 21 to 25 CPU minutes for the first schematic.
+Most of a run is now the 16 ``infer`` runs, about 55 CPU minutes, because the transient through
+tap_ctrl runs under the lower step tolerance that XSPICE sets and must first wait out tap_ctrl's
+reset and two selections. Then come the four ``model`` runs (9 CPU minutes), the three faults
+(the model fault reruns ``model`` at four corners), ``compress`` and the 28 ``sp`` runs. DRC,
+LVS and extraction of tap_core take about 15 s. ``make signoff`` (both configurations, with the
+netlists and layout already built) took 14 min 36 s of wall time and 79 CPU minutes at commit
+4186837, and the slowest single run, ``infer`` at slow_cold, sets about 6.5 minutes of it.
 
 Crossings outside the sign-off corners
 --------------------------------------
