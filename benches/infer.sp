@@ -10,9 +10,10 @@ prism-tap infer, tester part: tap_ctrl selects dm, then det, and a -35 dBm tone 
 
 * Reset is released at 5 ns and the clock's first rising edge is at 10 ns, so tap_ctrl makes dm
 * on its sixth edge (110 ns). A change of sel is taken on the fourth edge after it, with the
-* whole third clock all off (80 ns).
+* whole third clock all off (80 ns). The pin comes to dm from 0 V, a step of about 1.1 V, so
+* dm is held for ten time constants (50 uV left) where the later steps of a few mV take five.
 .param t_dm = 115n
-.param t_det = {t_dm + settle + 2n}
+.param t_det = {t_dm + 2*settle + 2n}
 .param t_tone = {t_det + 81n + settle + 2n}
 .param t_stop = {t_tone + settle + 0.5n}
 

@@ -310,19 +310,19 @@ clipped-cubic forms were worse (0.08 to 0.35 dB). The seventh-order fit agreed w
 eight-level run at tt within 0.007 dB.
 
 The model compresses less than the transistors: at -22 dBm its gain drop is 0.27 dB at tt and
-0.16 dB at slow_hot, against 0.35 and 0.32 dB from ``compress`` on the whole amplifier. Stage 1's
-tones run into the 50 ohm port, while in the amplifier it drives stage 2's input of about
-10 - j27 ohm, where a scratch whole-amplifier transient at tt showed it dropping 0.14 dB against
-0.07 dB into 50 ohm. Stage 2 drops 0.18 dB in both. We estimate (not a run) that the model's P1dB
-is optimistic by up to 1 dB. Even so the least margin, at fast_cold (-19.2 dBm), would be about
-1.8 dB. Loading
-stage 1's tone runs with a network standing for stage 2's input would close most of the gap and
-is not done. The datasheet prints both figures side by side.
-
-Gear at 0.4 ps also reads stage 1's tone gain 0.07 dB high and 2.5 degrees late against .sp (the
-error falls as the square of the step, 0.02 dB at 0.2 ps). The model normalises each stage to
-its own smallest tone, so this cancels in the model. ``compress`` compares a transient with .ac
-directly, so its gain drop carries about 0.07 dB of it.
+0.16 dB at slow_hot, against 0.35 and 0.32 dB from ``compress`` on the whole amplifier. Part of
+the difference is the transient itself. Gear at 0.4 ps reads stage 1's tone gain 0.07 dB high
+and 2.5 degrees late against .sp (the error falls as the square of the step, 0.02 dB at 0.2 ps).
+The model normalises each stage to its own smallest tone, so this cancels in the model, while
+``compress`` compares a transient with .ac directly, so its gain drop carries about 0.07 dB of
+it. Stage 1's tones run into the 50 ohm port rather than into stage 2's input (about
+10 - j27 ohm), but loading them with that impedance as a series R and C, taken from stage 2's
+S-parameters at the corner, moved the model's gain drop at -22 dBm by 0.002 dB at tt and its
+P1dB by 0.05 dB at fast_cold (scratch runs of the bench), so the load is not the cause and the
+change was not kept. What is left, up to 0.09 dB at slow_hot, we do not explain. We estimate,
+not from a run, that the model's P1dB may be optimistic by up to 1 dB. Even then the least
+margin, at fast_cold (-19.2 dBm), would be about 1.8 dB. The datasheet prints both figures side
+by side.
 
 The planted model fault
 -----------------------
@@ -360,6 +360,18 @@ selecting, and the post refuses any reading taken while the wrong gate, or a sec
 the pin for the current readings. Note also that d_cosim puts the first node of a bridge list on
 the top bit of the Verilog vector, so the lists in ``prism_tap.spice`` run from sel1 down to
 clk.
+
+First reading of the infer transient not settled
+------------------------------------------------
+
+Cause. With every reading held for five pin time constants, dm, the first, came to the pin from
+0 V, a step of about 1.1 V, and kept 0.06 to 3.6 mV of it (3.6 mV at slow_cold), found by
+comparing the RF-off dm and det readings of the run of ``make signoff`` at commit 4186837. The
+bench takes V_dm with the tone from the RF-off reading, so the inferred gain did not see it.
+
+Fix. dm is held for ten time constants (50 uV of the step left). At slow_cold the RF-off dm and
+det readings are now equal to 0.1 mV (``signoff sim ... infer --corner slow_cold``), for no
+measurable CPU time, since that part of the transient runs coarse.
 
 CPU time of the transient through tap_ctrl
 -------------------------------------------
