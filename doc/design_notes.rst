@@ -66,7 +66,7 @@ fast_cold unless it says otherwise.
    near 0.8 V of DC and keeps 0.7 V of swing. vcas1 moved to vcc - 0.15 V for the same reason
    on Q2, and the vcas sinks got 0.7 V and 0.8 V of series drop. The largest Vce is now
    1.47 V (Q2) at fast_cold and 1.27 V at tt. The margin is small, and the output P1dB at
-   fast_cold is left to the model (pending).
+   fast_cold was left to the model, which now puts the input P1dB there at -19.2 dBm.
 
 Detector reads u low against the base amplitude
 -----------------------------------------------
@@ -500,7 +500,10 @@ reset and two selections. Then come the four ``model`` runs (9 CPU minutes), the
 (the model fault reruns ``model`` at four corners), ``compress`` and the 28 ``sp`` runs. DRC,
 LVS and extraction of tap_core take about 15 s. ``make signoff`` (both configurations, with the
 netlists and layout already built) took 14 min 36 s of wall time and 79 CPU minutes at commit
-4186837, and the slowest single run, ``infer`` at slow_cold, sets about 6.5 minutes of it.
+4186837, and the slowest single run, ``infer`` at slow_cold, sets about 6.5 minutes of it. The
+whole CI run from a clean clone with an empty HOME (``.ci/run`` at commit ecbce5d, from the
+installs to the pending list) took 16 min 12 s of wall time and 86.6 CPU minutes on 8 cores,
+against 5 min 10 s and 33.5 CPU minutes before the model, tap_ctrl and the mode bench.
 
 Crossings outside the sign-off corners
 --------------------------------------

@@ -27,6 +27,9 @@ def worst(values, spec):
 # configuration names for a drawn cell, here the extracted tap_core with its fingers merged
 VIEWS = {"schematic": "schematic", "extracted": "extracted", "configured": "extracted"}
 
+# rows whose bench simulates no view of tap_core, or only feeds the model
+BENCH_VIEWS = {"model": "model", "logic": "tap_ctrl in Icarus", "flow": "tap_ctrl, OpenROAD flow"}
+
 
 def table(values_csv, config):
     specs = limits(config)
@@ -45,7 +48,8 @@ def table(values_csv, config):
             continue
         bound = " and ".join(f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec)
         cells = [f"{worst(found[name][c], spec):.4g}" if c in found[name] else "" for c in CORNERS]
-        view = "model" if "(model" in spec.get("about", "") else found[name]["netlist"]
+        bench = spec["figure"].split(".")[0]
+        view = "model" if "(model" in spec.get("about", "") else BENCH_VIEWS.get(bench, found[name]["netlist"])
         lines.append(f"| {name} | {bound} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {view} |")
     return "\n".join(lines)
 
