@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-RUN_MINUTES = 10
+# guard against a hung simulator only; a run that reaches it has failed
+RUN_MINUTES = 30
 
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"

@@ -75,3 +75,18 @@ def test_no_run_log(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "run.log" in result.stderr
+
+
+def test_settle_from_the_small_signal_deck():
+    from prism_tap.infer_bench import settle_ns
+    from prism_tap.infer_post import LogError
+
+    assert settle_ns("pin_tau_ns = 3.9348\nsettle_ns = 19.674\n") == pytest.approx(19.674)
+    with pytest.raises(LogError, match="must settle within 10 ns"):
+        settle_ns("pin_tau_ns = 12.5\nsettle_ns = 62.5\n")
+    with pytest.raises(LogError, match="must settle within"):
+        settle_ns("pin_tau_ns = -3.9\nsettle_ns = 19.674\n")
+    with pytest.raises(LogError, match="settle_ns: missing"):
+        settle_ns("pin_tau_ns = 3.9348\n")
+    with pytest.raises(LogError, match="not a number"):
+        settle_ns("pin_tau_ns = 3.9348\nsettle_ns = nan(ind)\n")
