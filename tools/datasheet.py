@@ -672,14 +672,13 @@ def first_reading(run):
     mode = {c: 1e3 * abs(run.mode[c]["dm_pin_v"] - run.mode[c]["det_pin_v"]) for c in CORNERS}
     worst_corner = max(infer, key=infer.get)
     return fill(
-        f"Before the first selection the pin sits near 0 V. The dummy is read first, after five pin time "
-        f"constants, and at the nominal corners, where the pair is matched, V_dm,off and V_det,off then "
-        f"differ by {span(list(infer.values()))} mV ({infer[worst_corner]:.2f} mV at {worst_corner}). The "
-        f"``mode`` bench, which holds each selection for longer, reads dm and det at the pin within "
-        f"{max(mode.values()) * 1e3:.1g} uV of each other at every corner, so the difference is most likely "
-        f"what is left of the first step from 0 V. It cancels in the bench's ratio, because V_dm,on is V_dm,off there. A tester that "
-        f"reads V_dm,on afresh keeps it, so the first reading must be held for longer than five time "
-        f"constants.")
+        f"Before the first selection the pin sits near 0 V, so the dummy, read first, is held for ten pin "
+        f"time constants. At the nominal corners, where the pair is matched, V_dm,off and V_det,off then "
+        f"differ by {span(list(infer.values()))} mV ({infer[worst_corner]:.2f} mV at {worst_corner}), while "
+        f"the ``mode`` bench, whose selections last longer, reads dm and det at the pin within "
+        f"{max(mode.values()) * 1e3:.1g} uV of each other at every corner. The difference cancels in the "
+        f"bench's ratio, because V_dm,on is V_dm,off there. A tester that reads V_dm,on afresh should let "
+        f"the pin settle after the first selection for longer than after the later ones.")
 
 
 def worked_example(values):
