@@ -1,6 +1,5 @@
 """The infer bench: the small-signal deck, then the transient through tap_ctrl, then the tester."""
 
-import os
 import sys
 
 from prism_tap import infer_post
@@ -34,13 +33,10 @@ def main():
         print(f"infer: {error}", file=sys.stderr)
         return 1
 
-    # the post reads one run.log, the small-signal part first
-    with open(os.path.join(os.environ["SIGNOFF_DIR"], "run.log"), "w") as log:
-        log.write(ac_log + tran_log)
     for name, value in values.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {runner.cpu_s:.1f}")
-    return infer_post.main()
+    return infer_post.report(ac_log + tran_log)
 
 
 if __name__ == "__main__":

@@ -115,18 +115,10 @@ def figures(values):
     return gain_db, abs(gain_db - s21_db), coupling, tone_db
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("infer_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        print(f"infer_post: {log} not found", file=sys.stderr)
-        return 2
-
+def report(text):
+    """Prints the figures of a log and returns the exit code."""
     try:
-        gain_db, error_db, coupling, tone_db = figures(read_log(log.read_text(errors="replace")))
+        gain_db, error_db, coupling, tone_db = figures(read_log(text))
     except (LogError, ReadingError) as error:
         print(f"infer_post: {error}", file=sys.stderr)
         return 1
@@ -136,6 +128,18 @@ def main():
     print(f"effective_coupling = {coupling:.5f}")
     print(f"dm_tone_db = {tone_db:.4f}")
     return 0
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("infer_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        print(f"infer_post: {log} not found", file=sys.stderr)
+        return 2
+    return report(log.read_text(errors="replace"))
 
 
 if __name__ == "__main__":
