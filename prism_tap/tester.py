@@ -79,17 +79,26 @@ def bessel_argument(ratio):
     if ratio > np.i0(U_MAX):
         raise ReadingError("ratio", f"{ratio:.6f} is beyond the square-law range (u > {U_MAX:g})")
 
-    # Bisection, because I0 rises monotonically for u > 0
-    low, high = U_MIN, U_MAX
-    for _ in range(SOLVE_ITERATIONS):
+    u, converged = i0_inverse(ratio, U_MIN, U_MAX, SOLVE_ITERATIONS, SOLVE_RELATIVE)
+    if not converged:
+        raise ReadingError("ratio", f"{ratio:.6f} did not converge in {SOLVE_ITERATIONS} steps")
+    return u
+
+
+def i0_inverse(ratio, low, high, steps, relative=0.0):
+    """u in [low, high] with I0(u) = ratio, and whether the bracket closed to relative of u.
+
+    Bisection, because I0 rises monotonically for u > 0. With relative at 0 every step is taken.
+    """
+    for _ in range(steps):
         middle = 0.5 * (low + high)
         if np.i0(middle) < ratio:
             low = middle
         else:
             high = middle
-        if high - low <= SOLVE_RELATIVE * high:
-            return 0.5 * (low + high)
-    raise ReadingError("ratio", f"{ratio:.6f} did not converge in {SOLVE_ITERATIONS} steps")
+        if high - low <= relative * high:
+            return 0.5 * (low + high), True
+    return 0.5 * (low + high), False
 
 
 def infer_gain_db(*, vcc=None, temp_c=None, pin_dbm=None,

@@ -3,7 +3,7 @@
 import numpy as np
 
 from prism_tap.model.networks import ResultError
-from prism_tap.tester import thermal_voltage
+from prism_tap.tester import i0_inverse, thermal_voltage
 
 INVERSE_STEPS = 200
 U_LIMIT = 20.0
@@ -32,16 +32,9 @@ def inverse_i0(ratio):
     """u >= 0 with I0(u) = ratio, by bisection."""
     if not np.isfinite(ratio) or ratio < 1:
         raise ResultError(f"detector ratio {ratio!r} is below 1, so det and dm are swapped or not read")
-    low, high = 0.0, U_LIMIT
-    if np.i0(high) < ratio:
+    if np.i0(U_LIMIT) < ratio:
         raise ResultError(f"detector ratio {ratio:g} is beyond I0({U_LIMIT:g})")
-    for _ in range(INVERSE_STEPS):
-        middle = 0.5 * (low + high)
-        if np.i0(middle) < ratio:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return i0_inverse(ratio, 0.0, U_LIMIT, INVERSE_STEPS)[0]
 
 
 def base_amplitude(ratio, ideality, temp_c):
