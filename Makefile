@@ -47,13 +47,12 @@ size-extracted: netlist layout
 testpath: netlist
 	benches/blocks/run.sh testpath
 
-# README results table, the S-parameter plot and doc/datasheet.rst, from the last full sign-off
+# README results table, doc/datasheet.rst and its plots, from the last full sign-off
 # run, which RUN names (make datasheet RUN="signoff run in CI at commit abc1234")
 RUN ?= the last full sign-off run (make signoff)
 
 datasheet:
 	python3 tools/results_table.py build/signoff/prism_tap/spec/values.csv signoff/prism_tap.toml README.md "$(RUN)"
-	python3 tools/plot_sparams.py build/signoff/prism_tap/spec/sp doc/sparams.png "signoff run, sp bench, extracted tap_core"
 	python3 tools/datasheet.py build/signoff/prism_tap build/signoff/tap_core "$(RUN)"
 
 # tap_core layout: kit PCells made from the netlist, then placed and wired by the Magic script

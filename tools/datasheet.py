@@ -22,7 +22,6 @@ TOOLS = Path(__file__).resolve().parent
 ROOT = TOOLS.parent
 sys.path[:0] = [str(TOOLS), str(ROOT)]
 
-from plot_sparams import load as load_sparams
 from results_table import CORNERS, VIEWS, limits, worst
 
 from prism_tap import tester
@@ -205,12 +204,16 @@ def read_model(path):
 
 
 def read_sparams(path):
+    """Frequency, S11 and S21 of an sp run's wrdata output."""
     try:
-        frequency, s11, s21 = load_sparams(path)
+        data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise InputError(f"{path}: {error}") from None
-    except SystemExit as error:
-        raise InputError(str(error)) from None
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise InputError(f"{path}: expected 12 columns of wrdata output")
+    frequency = data[:, 0]
+    s11 = data[:, 1] + 1j * data[:, 2]
+    s21 = data[:, 4] + 1j * data[:, 5]
     if not (np.all(np.isfinite(s11)) and np.all(np.isfinite(s21))) or len(frequency) < 2:
         raise InputError(f"{path}: not finite or too short")
     return frequency, s11, s21
