@@ -1,0 +1,136 @@
+"""Floorplan of prism_tap_rf: where tap_frame's pieces, the footprints and the straps sit.
+
+Coordinates are um in tap_core's own frame, which the floorplan places at the origin, so a
+core pin's label position is also its place in the floorplan. layout/tap_frame.py draws the
+frame pieces in the boxes given here, with their pins at the points given here, and
+layout/floorplan.py draws the footprints and the straps between the pins.
+"""
+import math
+
+# Footprints
+# value: the network.inc parameter that sizes the winding; at: where the lead ends sit, the
+# middle between s1 and s2 (the transformer: between p1 and p2); leads: the way they point
+WINDING_UM = 5.0
+LEAD_UM = 6.0
+FOOTPRINTS = {
+    "l_in": {"value": "l_in_value", "at": (-45.0, 172.0), "leads": "down"},
+    "xfmr": {"primary": "l_p_value", "secondary": "l_s_value", "at": (18.0, 192.0), "leads": "down"},
+    "l_c2": {"value": "l_c2_value", "at": (110.0, 196.0), "leads": "down"},
+    "l_out": {"value": "l_out_value", "at": (180.0, 200.0), "leads": "down"},
+}
+
+# Pads: square probe pads of the kit's bondpad cell, TopMetal2 over TopMetal1, centres.
+# The ground pads of an RF group belong to its ground plate's net.
+PAD_UM = 40.0
+PADS = {
+    "rf_in": (-110.0, 130.85),
+    "gnd_in_n": (-110.0, 280.85),
+    "gnd_in_s": (-110.0, -19.15),
+    "rf_out": (260.0, 175.0),
+    "gnd_out_n": (260.0, 325.0),
+    "gnd_out_s": (260.0, 25.0),
+    "vcc": (30.0, 360.0),
+    "vdd_dig": (-20.0, -80.0),
+    "sub": (80.0, -80.0),
+    "test": (180.0, -80.0),
+    "iref": (280.0, -80.0),
+}
+PAD_NET = {"gnd_in_n": "gnd", "gnd_in_s": "gnd", "gnd_out_n": "gnd_o", "gnd_out_s": "gnd_o"}
+
+# Ground plates, TopMetal2 rectangles (x1, y1, x2, y2): the pad ground of each RF pad group
+# (joining its two ground pads) and the taps where a stage's returns meet
+PLATES = {
+    "gnd": (-140.0, -40.0, -125.0, 302.0),
+    "gnd_o": (285.0, 4.0, 300.0, 346.0),
+    "gnd_s1": (42.0, 123.0, 54.0, 156.0),
+    "gnd_s2": (86.0, 124.0, 150.0, 148.0),
+}
+
+# Decap sites. Each is a block of cap_cmim units of UNIT_UM square between a top and a bottom
+# net, and optionally a snubber beside it: one rppd of about snubber ohm in series with one
+# cap_cmim of snubber side, between the same two nets. at is the site's lower left corner.
+UNIT_UM = 13.0
+UNIT_PITCH_UM = 17.0
+SITE_MARGIN_UM = 3.0
+SNUBBER = {"ohm": 2.0, "side": 26.0}
+SITES = {
+    "vb1": {"at": (-75.0, 140.0), "units": 4, "snubber": SNUBBER},
+    "vcas1": {"at": (-40.0, 100.0), "units": 4, "snubber": SNUBBER},
+    "vcc1": {"at": (40.0, 190.0), "units": 4, "snubber": SNUBBER},
+    "vb3": {"at": (60.0, 230.0), "units": 0, "snubber": SNUBBER},
+    "vcas2": {"at": (115.0, 160.0), "units": 4, "snubber": SNUBBER},
+    "vcas2b": {"at": (150.0, 160.0), "units": 4, "snubber": SNUBBER},
+    "vcc2": {"at": (80.0, 200.0), "units": 4, "snubber": SNUBBER},
+    "vcc_core": {"at": (-40.0, 40.0), "units": 4, "snubber": SNUBBER},
+    "vcc_pad": {"at": (0.0, 300.0), "units": 16, "snubber": SNUBBER},
+}
+
+# Resistors of the supply feed: one rppd each, its ends as the nets NAME_a and NAME_b
+RESISTORS = {
+    "r_feed1": {"at": (20.0, 280.0), "ohm": 10.0},
+}
+
+
+def site_grid(name):
+    units = SITES[name]["units"]
+    columns = math.ceil(math.sqrt(units)) if units else 0
+    rows = math.ceil(units / columns) if units else 0
+    return columns, rows
+
+
+def site_box(name):
+    """(x1, y1, x2, y2) of a site: its units, then its snubber to their right."""
+    site = SITES[name]
+    columns, rows = site_grid(name)
+    width = columns * UNIT_PITCH_UM
+    height = rows * UNIT_PITCH_UM
+    if site["snubber"]:
+        side = site["snubber"]["side"]
+        width += side + 2 * SITE_MARGIN_UM
+        height = max(height, side + 4 * SITE_MARGIN_UM + UNIT_PITCH_UM / 2)
+    x, y = site["at"]
+    return (x, y, x + width + 2 * SITE_MARGIN_UM, y + height + 2 * SITE_MARGIN_UM)
+
+
+def site_pins(name):
+    """The top net's pin at the middle of the site's north edge, the bottom net's at its south edge."""
+    x1, y1, x2, y2 = site_box(name)
+    middle = (x1 + x2) / 2
+    return {f"{name}_top": (middle, y2), f"{name}_bot": (middle, y1)}
+
+
+def pad_box(name):
+    x, y = PADS[name]
+    half = PAD_UM / 2
+    return (x - half, y - half, x + half, y + half)
+
+
+def pad_pins():
+    return {PAD_NET.get(name, name): (x, y) for name, (x, y) in PADS.items() if name not in PAD_NET}
+
+
+RESISTOR_BOX_UM = (24.0, 12.0)
+
+
+def resistor_box(name):
+    x, y = RESISTORS[name]["at"]
+    width, height = RESISTOR_BOX_UM
+    return (x, y, x + width, y + height)
+
+
+def resistor_pins(name):
+    """End a at the box's west edge, end b at its east edge, both at mid height."""
+    x1, y1, x2, y2 = resistor_box(name)
+    return {f"{name}_a": (x1, (y1 + y2) / 2), f"{name}_b": (x2, (y1 + y2) / 2)}
+
+
+def frame_pins():
+    """Every pin of tap_frame and its place; a plate's pin is its centre."""
+    pins = dict(pad_pins())
+    for name, (x1, y1, x2, y2) in PLATES.items():
+        pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    for name in SITES:
+        pins.update(site_pins(name))
+    for name in RESISTORS:
+        pins.update(resistor_pins(name))
+    return pins
