@@ -11,8 +11,8 @@ ren3 en en_dm 1k
 .param tone_v = {sqrt(8*50*10**(-2.2-3))}
 vrf src 0 dc 0 ac 1 sin(0 {tone_v} 60e9 0)
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50
 
 .options method=gear
 .control

@@ -11,9 +11,9 @@ ren2 en en_det 1k
 ren3 en en_dm 1k
 .include benches/testpin.inc
 rsrc rf_in 0 50
-rload rf_out 0 50
+rload rf_out gnd_o 50
 
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
 
 .options method=gear
 .control

@@ -39,8 +39,8 @@ xpsel1 sel1_d sel1 logic_pin
 .param tone_v = {sqrt(8*50*10**((pin_dbm-30)/10))}
 vrf src 0 dc 0 sin(0 {tone_v} 60e9 {t_tone})
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref clk rst_n test_en sel0 sel1 test prism_tap
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref clk rst_n test_en sel0 sel1 test prism_tap
+rload rf_out gnd_o 50
 
 * times for the control section
 .csparam t_det = {t_det}

@@ -16,8 +16,8 @@ iprobe 0 test dc 0 ac 0
 * the ac 1 gives S21 = 2 v(rf_out)
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50
 
 * die temperature and input power as node voltages, for the tester's record
 .param pin_dbm = -35

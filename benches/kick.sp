@@ -23,11 +23,11 @@ rsrc src rf_in 50
 vout srco 0 pulse(0 20m 50p 1p 1p 2p 1)
 rload srco rf_out 50
 
-xdut rf_in rf_out vcc vdd_dig 0 sub iref en_sense en_det en_dm test prism_tap_rf
+xdut rf_in rf_out vcc vdd_dig 0 0 sub iref en_sense en_det en_dm test prism_tap_rf
 
 .options method=gear
 .control
-save v(rf_out) v(rf_in) v(xdut.xamp.c1) v(xdut.b3) v(xdut.xamp.xcore.x2_e4) v(xdut.xamp.vcas2)
+save v(rf_out) v(rf_in) v(xdut.xamp.core_c1) v(xdut.b3) v(xdut.xamp.xcore.x2_e4) v(xdut.xamp.core_vcas2)
 
 * a step of 1 ps still gives eight points a period at 120 GHz
 tran 1p 1.5n 0 1p
@@ -39,14 +39,14 @@ meas tran early_out pp v(rf_out) from=0.1n to=0.3n
 meas tran late_out pp v(rf_out) from=1.3n to=1.5n
 meas tran early_in pp v(rf_in) from=0.1n to=0.3n
 meas tran late_in pp v(rf_in) from=1.3n to=1.5n
-meas tran early_c1 pp v(xdut.xamp.c1) from=0.1n to=0.3n
-meas tran late_c1 pp v(xdut.xamp.c1) from=1.3n to=1.5n
+meas tran early_c1 pp v(xdut.xamp.core_c1) from=0.1n to=0.3n
+meas tran late_c1 pp v(xdut.xamp.core_c1) from=1.3n to=1.5n
 meas tran early_b3 pp v(xdut.b3) from=0.1n to=0.3n
 meas tran late_b3 pp v(xdut.b3) from=1.3n to=1.5n
 meas tran early_e4 pp v(xdut.xamp.xcore.x2_e4) from=0.1n to=0.3n
 meas tran late_e4 pp v(xdut.xamp.xcore.x2_e4) from=1.3n to=1.5n
-meas tran early_vcas2 pp v(xdut.xamp.vcas2) from=0.1n to=0.3n
-meas tran late_vcas2 pp v(xdut.xamp.vcas2) from=1.3n to=1.5n
+meas tran early_vcas2 pp v(xdut.xamp.core_vcas2) from=0.1n to=0.3n
+meas tran late_vcas2 pp v(xdut.xamp.core_vcas2) from=1.3n to=1.5n
 
 let ring_out = 20*log10(late_out/early_out)
 let ring_in = 20*log10(late_in/early_in)

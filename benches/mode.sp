@@ -32,12 +32,12 @@ sforce test force relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 rsrc rf_in 0 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref clk rst_n test_en sel0 sel1 test prism_tap
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref clk rst_n test_en sel0 sel1 test prism_tap
+rload rf_out gnd_o 50
 
 .options method=gear
 .control
-save v(test) v(vcc) i(vforce) i(l.xdut.xrf.xamp.xv_s1.l1) i(l.xdut.xrf.xamp.xv_s2.l1)
+save v(test) v(vcc) i(vforce) i(l.xdut.xrf.xamp.xs_feed1_out.l1) i(l.xdut.xrf.xamp.xs_vfeed2.l1)
 + v(xdut.xrf.xamp.xcore.det) v(xdut.xrf.xamp.xcore.dm) v(xdut.xrf.xamp.xcore.x5_gn_sense)
 + v(xdut.xrf.xamp.xcore.x5_gn_det) v(xdut.xrf.xamp.xcore.x5_gn_dm)
 
@@ -49,11 +49,11 @@ tran 0.1n 980n
 * The sense current is held against (Ic1 + Ic3)/100, the stage currents taken in their straps.
 let ipin = i(vforce) + v(test)/10meg
 meas tran isense_a avg ipin from=175n to=180n
-meas tran istage1_a avg i(l.xdut.xrf.xamp.xv_s1.l1) from=175n to=180n
-meas tran istage2_a avg i(l.xdut.xrf.xamp.xv_s2.l1) from=175n to=180n
+meas tran istage1_a avg i(l.xdut.xrf.xamp.xs_feed1_out.l1) from=175n to=180n
+meas tran istage2_a avg i(l.xdut.xrf.xamp.xs_vfeed2.l1) from=175n to=180n
 meas tran isense_b avg ipin from=815n to=820n
-meas tran istage1_b avg i(l.xdut.xrf.xamp.xv_s1.l1) from=815n to=820n
-meas tran istage2_b avg i(l.xdut.xrf.xamp.xv_s2.l1) from=815n to=820n
+meas tran istage1_b avg i(l.xdut.xrf.xamp.xs_feed1_out.l1) from=815n to=820n
+meas tran istage2_b avg i(l.xdut.xrf.xamp.xs_vfeed2.l1) from=815n to=820n
 let sense_ua = isense_a*1e6
 let error_a = 100*abs(isense_a/((istage1_a + istage2_a)/100) - 1)
 let error_b = 100*abs(isense_b/((istage1_b + istage2_b)/100) - 1)

@@ -10,8 +10,8 @@ ren3 en en_dm 1k
 * source resistor at the standard 290 K, load kept noiseless so the figure is the amplifier's own
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 temp=16.85
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50 noisy=0
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50 noisy=0
 
 .noise v(rf_out) vsrc lin 3 59e9 61e9
 

@@ -14,15 +14,15 @@ ren3 em en_dm 1k
 
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50
 
 .control
 op
 let vdig_v = v(dig)
 set vdig_s = "$&vdig_v"
 ac lin 1 60e9 60e9
-let s21_idle = db(2*v(rf_out))
+let s21_idle = db(2*(v(rf_out) - v(gnd_o)))
 set s21_idle_s = "$&s21_idle"
 
 alter vet dc=$vdig_s

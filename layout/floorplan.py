@@ -1,6 +1,6 @@
 # Floorplan of prism_tap_rf: tap_core and tap_frame placed, the inductor footprints and the straps drawn.
-# Run as: klayout -n sg13g2 -zz -r layout/floorplan.py -rd core=... -rd frame=... -rd network=... -rd out=...
-import math
+# Run as: klayout -n sg13g2 -zz -r layout/floorplan.py -rd core=CORE.gds -rd frame=FRAME.gds
+#         -rd network=spice/network.inc -rd out=build/layout/floorplan.gds
 import re
 import sys
 from pathlib import Path
@@ -11,18 +11,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import footprint  # noqa: E402
 import plan  # noqa: E402
 
-LAYERS = {"TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopMetal1.text": (126, 25), "TopMetal2.text": (134, 25)}
-# the footprint's winding, ring and outline; IND (27/0) marks an inductor's area in the kit's decks
-FOOTPRINT_LAYERS = {"winding": (134, 0), "ring": (126, 0), "outline": (27, 0)}
-# every strap is a GDS path on its metal with a property naming it, which tools/straps.py reads
-STRAP_PROPERTY = "strap"
-PIN_TEXT = {126: 25, 134: 25, 67: 25, 50: 25, 30: 25, 10: 25, 8: 25}
+METALS = {"TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+# The footprint's winding on TopMetal2 and its shield and return ring on TopMetal1, inside an
+# outline on IND (27/0), the layer that marks an inductor's area in the kit's decks
+WINDING_LAYER = (134, 0)
+RING_LAYER = (126, 0)
+OUTLINE_LAYER = (27, 0)
+# labels of the footprints' ports and of the straps' names, for the picture
+NOTE_LAYER = (63, 0)
+PIN_TEXTS = [(126, 25), (134, 25), (67, 25), (50, 25), (30, 25), (10, 25), (8, 25)]
+
+# property keys of a strap's path (name, kind and the two nets), which tools/straps.py reads back
+STRAP_KEYS = (1, 2, 3, 4)
 
 ROTATION = {"down": 0, "right": 1, "up": 2, "left": 3}
 
 
-def um(layout, value):
-    return int(round(value / layout.dbu))
+class FloorplanError(Exception):
+    pass
 
 
 def read_network(path):
@@ -32,10 +38,10 @@ def read_network(path):
     return values
 
 
-def labels(layout, cell):
-    """{label: (x, y) in um} of every pin text of a cell, in the cell's own frame."""
+def pin_labels(layout, cell):
+    """{label: (x, y) in um} of every pin text of a cell in its own frame."""
     found = {}
-    for layer, datatype in PIN_TEXT.items():
+    for layer, datatype in PIN_TEXTS:
         index = layout.find_layer(layer, datatype)
         if index is None:
             continue
@@ -46,53 +52,199 @@ def labels(layout, cell):
     return found
 
 
-def transform(leads, at):
-    """The footprint frame (leads pointing down from the origin) to the floorplan."""
-    return pya.DCplxTrans(1.0, 90.0 * ROTATION[leads], False, at[0], at[1])
+def placement(spec):
+    """The footprint's own frame (leads pointing down from the origin) into the floorplan."""
+    mirror = pya.DCplxTrans(1.0, 180.0, True, 0.0, 0.0) if spec.get("mirror") else pya.DCplxTrans()
+    turn = pya.DCplxTrans(1.0, 90.0 * ROTATION[spec["leads"]], False, *spec["at"])
+    return turn * mirror
 
 
-def draw_path(cell, layout, layer, width, points, name=None):
+def insert_path(cell, layout, layer, width, points):
     path = pya.DPath([pya.DPoint(x, y) for x, y in points], width)
-    shape = cell.shapes(layout.layer(*layer)).insert(path.to_itype(layout.dbu))
-    if name:
-        shape.set_property(STRAP_PROPERTY, name)
-    return shape
+    return cell.shapes(layout.layer(*layer)).insert(path.to_itype(layout.dbu))
 
 
 def draw_footprints(layout, cell, network):
-    """Draw each winding and its ring; return {footprint.port: (x, y)}."""
-    ports = {}
+    """Each winding, its ring and its outline; returns {FOOTPRINT.PORT: (x, y)} and the outlines."""
+    ports, outlines = {}, {}
     for name, spec in plan.FOOTPRINTS.items():
-        move = transform(spec["leads"], spec["at"])
+        move = placement(spec)
         if "primary" in spec:
             shape = footprint.Transformer(network[spec["primary"]], network[spec["secondary"]],
                                           plan.WINDING_UM, plan.LEAD_UM)
             lines = shape.centrelines()
-            half, top = shape.extent()
         else:
             shape = footprint.Winding(network[spec["value"]], plan.WINDING_UM, plan.LEAD_UM)
             lines = [shape.centreline()]
-            half, top = shape.extent()
         for line in lines:
-            points = [move * pya.DPoint(x, y) for x, y in line]
-            draw_path(cell, layout, FOOTPRINT_LAYERS["winding"], plan.WINDING_UM, [(p.x, p.y) for p in points])
-        centre_y = shape.centre[1]
-        ring = footprint.octagon(2 * (half - footprint.RING_WIDTH_UM / 2), (0.0, centre_y))
-        ring_points = [(move * pya.DPoint(x, y)) for x, y in ring]
-        polygon = pya.DPolygon([pya.DPoint(p.x, p.y) for p in ring_points])
-        cell.shapes(layout.layer(*FOOTPRINT_LAYERS["outline"])).insert(polygon.to_itype(layout.dbu))
-        for port, place in shape.ports().items():
-            if port == "ring_radius":
-                continue
-            x, y = place
-            point = move * pya.DPoint(x, y)
+            insert_path(cell, layout, WINDING_LAYER, plan.WINDING_UM,
+                        [((move * pya.DPoint(x, y)).x, (move * pya.DPoint(x, y)).y) for x, y in line])
+
+        # ring round the winding, open where the leads leave
+        ring = shape.ring() if "primary" in spec else shape.ring(*(x for x, _ in (shape.ports()["s1"], shape.ports()["s2"])))
+        insert_path(cell, layout, RING_LAYER, footprint.RING_WIDTH_UM,
+                    [((move * pya.DPoint(x, y)).x, (move * pya.DPoint(x, y)).y) for x, y in ring])
+        half, top = shape.extent()
+        centre = shape.centre
+        gap = shape.ports()
+        outline = pya.DPolygon([move * pya.DPoint(x, y) for x, y in footprint.octagon(2 * half, centre)])
+        cell.shapes(layout.layer(*OUTLINE_LAYER)).insert(outline.to_itype(layout.dbu))
+        outlines[name] = outline
+        for port, place in gap.items():
+            point = move * pya.DPoint(*place)
             ports[f"{name}.{port}"] = (point.x, point.y)
-    return ports
+            cell.shapes(layout.layer(*NOTE_LAYER)).insert(pya.DText(f"{name}.{port}", pya.DTrans(point)).to_itype(layout.dbu))
+    return ports, outlines
+
+
+def resolve(reference, core_pins, frame_pins, ports):
+    """(netlist node, (x, y)) of a strap end."""
+    place = None
+    if "@" in reference:
+        reference, at = reference.split("@")
+        place = tuple(float(v) for v in at.split(","))
+    kind, _, rest = reference.partition(".")
+    if kind == "core":
+        table, node = core_pins, f"core_{rest}"
+    elif kind == "frame":
+        table, node = frame_pins, rest
+    elif kind == "fp":
+        table, node = ports, rest.replace(".", "_")
+    else:
+        raise FloorplanError(f"strap end '{reference}' is not core., frame. or fp.")
+    if rest not in table:
+        raise FloorplanError(f"strap end '{reference}': no such pin or port")
+    return node, place or table[rest]
+
+
+def draw_straps(layout, cell, core_pins, frame_pins, ports):
+    drawn = {}
+    for name, kind, start, end, metal, width, waypoints in plan.STRAPS:
+        if name in drawn:
+            raise FloorplanError(f"strap {name} is drawn twice")
+        node_a, point_a = resolve(start, core_pins, frame_pins, ports)
+        node_b, point_b = resolve(end, core_pins, frame_pins, ports)
+        points = [point_a]
+        for x, y in [*waypoints, point_b]:
+            # a small misalignment with a pin turns into a short jog, so every segment stays square
+            last_x, last_y = points[-1]
+            if abs(x - last_x) > 0.005 and abs(y - last_y) > 0.005:
+                if abs(y - last_y) < abs(x - last_x):
+                    points.append((x, last_y))
+                else:
+                    points.append((last_x, y))
+            points.append((x, y))
+        shape = insert_path(cell, layout, METALS[metal], width, points)
+        for key, value in zip(STRAP_KEYS, (name, kind, node_a, node_b)):
+            shape.set_property(key, value)
+        middle = points[len(points) // 2]
+        cell.shapes(layout.layer(*NOTE_LAYER)).insert(pya.DText(name, pya.DTrans(pya.DPoint(*middle))).to_itype(layout.dbu))
+        drawn[name] = (node_a, node_b, metal, width, points)
+    return drawn
+
+
+def preview_frame(layout, cell):
+    """Outlines of the frame's pieces from the plan, before tap_frame is drawn."""
+    boxes = [plan.pad_box(name) for name in plan.PADS] + list(plan.PLATES.values())
+    boxes += [plan.site_box(name) for name in plan.SITES] + [plan.resistor_box(name) for name in plan.RESISTORS]
+    for x1, y1, x2, y2 in boxes:
+        cell.shapes(layout.layer(*NOTE_LAYER)).insert(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+    return plan.frame_pins()
+
+
+# A strap may touch other metal only within this distance of its own two ends
+END_CLEARANCE_UM = 4.0
+
+
+def region_of(shapes_or_box, layout):
+    region = pya.Region()
+    for item in shapes_or_box:
+        region.insert(item)
+    return region
+
+
+def end_windows(points, layout):
+    windows = pya.Region()
+    reach = int(round(END_CLEARANCE_UM / layout.dbu))
+    for x, y in (points[0], points[-1]):
+        px, py = int(round(x / layout.dbu)), int(round(y / layout.dbu))
+        windows.insert(pya.Box(px - reach, py - reach, px + reach, py + reach))
+    return windows
+
+
+def piece_boxes():
+    """{net: [(x1, y1, x2, y2)]} of the frame's pieces as the plan places them."""
+    boxes = {}
+    for name in plan.PADS:
+        boxes.setdefault(plan.PAD_NET.get(name, name), []).append(plan.pad_box(name))
+    for name, box in plan.PLATES.items():
+        boxes.setdefault(name, []).append(box)
+    for name in plan.SITES:
+        box = plan.site_box(name)
+        boxes.setdefault(f"{name}_top", []).append(box)
+        boxes.setdefault(f"{name}_bot", []).append(box)
+    for name in plan.RESISTORS:
+        box = plan.resistor_box(name)
+        boxes.setdefault(f"{name}_a", []).append(box)
+        boxes.setdefault(f"{name}_b", []).append(box)
+    return boxes
+
+
+def check(layout, top, core_cell, drawn, outlines):
+    """Straps that would short to other metal, to each other, or cross a footprint or a piece."""
+    problems = []
+    dbu = layout.dbu
+    strap_regions = {}
+    for name, (node_a, node_b, metal, width, points) in drawn.items():
+        path = pya.DPath([pya.DPoint(x, y) for x, y in points], width).to_itype(dbu)
+        strap_regions[name] = (pya.Region(path.polygon()), metal, {node_a, node_b}, points)
+    core_metal = {metal: pya.Region(core_cell.begin_shapes_rec(layout.layer(*layer))).merged()
+                  for metal, layer in METALS.items()}
+    core_any = pya.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 0 and (info.layer, info.datatype) not in (OUTLINE_LAYER, NOTE_LAYER):
+            core_any += pya.Region(core_cell.begin_shapes_rec(index))
+    core_any.merge()
+    boxes = piece_boxes()
+    names = sorted(strap_regions)
+    for index, name in enumerate(names):
+        region, metal, nets, points = strap_regions[name]
+        windows = end_windows(points, layout)
+        if not (region & core_metal[metal] - windows).is_empty():
+            problems.append(f"{name} runs over tap_core's {metal} away from its ends")
+        for other in names[index + 1:]:
+            other_region, other_metal, other_nets, _ = strap_regions[other]
+            if other_metal == metal and not (nets & other_nets) and not (region & other_region).is_empty():
+                problems.append(f"{name} and {other} overlap on {metal}")
+        for footprint_name, outline in outlines.items():
+            area = pya.Region(outline.to_itype(dbu))
+            if not (region & area - windows).is_empty():
+                problems.append(f"{name} crosses the footprint of {footprint_name}")
+        for net, net_boxes in boxes.items():
+            if net in nets:
+                continue
+            for x1, y1, x2, y2 in net_boxes:
+                if not (region & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
+                    problems.append(f"{name} crosses the frame piece of {net}")
+                    break
+    for first, second in [(a, b) for i, a in enumerate(outlines) for b in list(outlines)[i + 1:]]:
+        if not (pya.Region(outlines[first].to_itype(dbu)) & pya.Region(outlines[second].to_itype(dbu))).is_empty():
+            problems.append(f"footprints {first} and {second} overlap")
+    for footprint_name, outline in outlines.items():
+        area = pya.Region(outline.to_itype(dbu))
+        if not (area & core_any).is_empty():
+            problems.append(f"footprint {footprint_name} covers tap_core's metal")
+        for net, net_boxes in boxes.items():
+            for x1, y1, x2, y2 in net_boxes:
+                if not (area & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
+                    problems.append(f"footprint {footprint_name} covers the frame piece of {net}")
+    return problems
 
 
 def main():
     core_path = globals().get("core", "build/layout/tap_core.gds")
-    frame_path = globals().get("frame", "")
+    frame_path = globals().get("frame", "build/layout/tap_frame.gds")
     network_path = globals().get("network", "spice/network.inc")
     out = Path(globals().get("out", "build/layout/floorplan.gds"))
     network = read_network(network_path)
@@ -100,32 +252,42 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("prism_tap_floorplan")
-    source = pya.Layout()
-    source.read(core_path)
-    core = layout.create_cell("tap_core")
-    core.copy_tree(source.top_cell())
-    top.insert(pya.CellInstArray(core.cell_index(), pya.Trans()))
-    pins = {f"core.{k}": v for k, v in labels(source, source.top_cell()).items()}
+    core_pins = {}
+    frame_labels = {}
+    for cell_name, path in (("tap_core", core_path), ("tap_frame", frame_path)):
+        if cell_name == "tap_frame" and path == "plan":
+            frame_labels = preview_frame(layout, top)
+            continue
+        if not Path(path).is_file():
+            raise FloorplanError(f"no {path}")
+        source = pya.Layout()
+        source.read(path)
+        if source.top_cell().name != cell_name:
+            raise FloorplanError(f"{path} holds {source.top_cell().name}, not {cell_name}")
+        placed = layout.create_cell(cell_name)
+        placed.copy_tree(source.top_cell())
+        top.insert(pya.CellInstArray(placed.cell_index(), pya.Trans()))
+        if cell_name == "tap_core":
+            core_pins = pin_labels(source, source.top_cell())
+        else:
+            frame_labels = pin_labels(source, source.top_cell())
 
-    ports = draw_footprints(layout, top, network)
-    # frame outlines until the frame is drawn
-    for name, (x, y) in plan.PADS.items():
-        h = plan.PAD_UM / 2
-        top.shapes(layout.layer(134, 0)).insert(pya.DBox(x - h, y - h, x + h, y + h).to_itype(layout.dbu))
-    for name, (x1, y1, x2, y2) in plan.PLATES.items():
-        top.shapes(layout.layer(134, 0)).insert(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
-    for name, site in plan.SITES.items():
-        x, y = site["at"]
-        n = site["units"]
-        side = plan.UNIT_UM
-        cols = max(1, math.ceil(math.sqrt(n))) if n else 0
-        rows = math.ceil(n / cols) if n else 0
-        w = cols * (side + 2) + (plan.SNUBBER_SIDE_UM + 4 if site["snubber"] else 0)
-        h = max(rows * (side + 2), plan.SNUBBER_SIDE_UM + 6)
-        top.shapes(layout.layer(36, 0)).insert(pya.DBox(x, y, x + w, y + h).to_itype(layout.dbu))
+    frame_pins = plan.frame_pins()
+    missing = sorted(set(frame_pins) - set(frame_labels))
+    if missing:
+        raise FloorplanError(f"tap_frame has no pin {', '.join(missing)}")
+    ports, outlines = draw_footprints(layout, top, network)
+    drawn = draw_straps(layout, top, core_pins, frame_pins, ports)
+    problems = check(layout, top, layout.cell("tap_core"), drawn, outlines)
+    out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
-    for k, v in sorted({**pins, **ports}.items()):
-        print(k, f"{v[0]:.2f} {v[1]:.2f}")
+    if problems:
+        raise FloorplanError("\n  ".join(["the drawing is not buildable:"] + problems))
+    print(f"floorplan: wrote {out} with {len(plan.STRAPS)} straps")
 
 
-main()
+try:
+    main()
+except FloorplanError as error:
+    print(f"floorplan: {error}", file=sys.stderr)
+    sys.exit(1)

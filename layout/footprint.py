@@ -11,8 +11,8 @@ C1, C2, C3, C4 = 1.07, 2.29, 0.00, 0.19
 # a kit PCell's leads would land in the same place.
 LEAD_GAP_UM = 4.0
 # the shield and return ring around the winding, which the g1 and g2 pins reach
-RING_SPACE_UM = 10.0
-RING_WIDTH_UM = 4.0
+RING_SPACE_UM = 6.0
+RING_WIDTH_UM = 3.0
 
 
 def inductance(inner_um, width_um, turns=1):
@@ -71,12 +71,9 @@ class Winding:
         self.pitch = LEAD_GAP_UM + width_um
 
     def ports(self):
-        """Lead ends s1 and s2, then the ring pins g1 and g2 beside them."""
+        """Lead ends s1 and s2, and the ring's two ends g1 and g2 beside the leads."""
         half = self.pitch / 2
-        ring = self.outer / 2 + RING_SPACE_UM + RING_WIDTH_UM / 2
-        return {"s1": (-half, 0.0), "s2": (half, 0.0),
-                "g1": (-half - self.width - RING_SPACE_UM, 0.0), "g2": (half + self.width + RING_SPACE_UM, 0.0),
-                "ring_radius": ring}
+        return {"s1": (-half, 0.0), "s2": (half, 0.0), **ring_ends(self, -half, half)}
 
     def centreline(self):
         """The winding's centreline as an open path from lead s1 round to lead s2."""
@@ -93,7 +90,27 @@ class Winding:
         ring = self.outer / 2 + RING_SPACE_UM + RING_WIDTH_UM
         return ring, self.centre[1] + ring
 
+    def ring(self, first, last):
+        return ring_line(self, first, last)
 
+
+def ring_radius(winding):
+    """Centreline radius (to the flats) of the ring round a winding."""
+    return winding.outer / 2 + RING_SPACE_UM + RING_WIDTH_UM / 2
+
+
+def ring_ends(winding, first, last):
+    """The ring's ends g1 and g2, on its bottom flat a lead gap outside the leads at first and last."""
+    bottom = winding.centre[1] - ring_radius(winding)
+    clear = winding.width / 2 + LEAD_GAP_UM + RING_WIDTH_UM / 2
+    return {"g1": (first - clear, bottom), "g2": (last + clear, bottom)}
+
+
+def ring_line(winding, first, last):
+    """The ring's centreline from g2 anticlockwise round to g1, open where the leads leave."""
+    corners = octagon(2 * ring_radius(winding), winding.centre)
+    ends = ring_ends(winding, first, last)
+    return [ends["g2"], *corners, ends["g1"]]
 
 
 class Transformer:
@@ -127,10 +144,12 @@ class Transformer:
     def ports(self):
         half = self.primary.pitch / 2
         pitch = self.primary.pitch
-        return {"p1": (-half, 0.0), "p2": (half, 0.0),
-                "s1": (self.first, 0.0), "s2": (self.first + pitch, 0.0),
-                "g1": (-half - self.width - RING_SPACE_UM, 0.0),
-                "g2": (self.first + pitch + self.width + RING_SPACE_UM, 0.0)}
+        last = self.first + pitch
+        return {"p1": (-half, 0.0), "p2": (half, 0.0), "s1": (self.first, 0.0), "s2": (last, 0.0),
+                **ring_ends(self.primary, -half, last)}
+
+    def ring(self):
+        return ring_line(self.primary, -self.primary.pitch / 2, self.first + self.primary.pitch)
 
     def centrelines(self):
         """Primary and secondary centrelines, each from its first lead to its second."""

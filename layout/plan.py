@@ -11,12 +11,12 @@ import math
 # value: the network.inc parameter that sizes the winding; at: where the lead ends sit, the
 # middle between s1 and s2 (the transformer: between p1 and p2); leads: the way they point
 WINDING_UM = 5.0
-LEAD_UM = 6.0
+LEAD_UM = 14.0
 FOOTPRINTS = {
-    "l_in": {"value": "l_in_value", "at": (-45.0, 172.0), "leads": "down"},
-    "xfmr": {"primary": "l_p_value", "secondary": "l_s_value", "at": (18.0, 192.0), "leads": "down"},
-    "l_c2": {"value": "l_c2_value", "at": (110.0, 196.0), "leads": "down"},
-    "l_out": {"value": "l_out_value", "at": (180.0, 200.0), "leads": "down"},
+    "l_in": {"value": "l_in_value", "at": (-45.0, 118.0), "leads": "up"},
+    "xfmr": {"primary": "l_p_value", "secondary": "l_s_value", "at": (7.0, 172.0), "leads": "down"},
+    "l_c2": {"value": "l_c2_value", "at": (138.0, 215.0), "leads": "down"},
+    "l_out": {"value": "l_out_value", "at": (245.0, 230.0), "leads": "down"},
 }
 
 # Pads: square probe pads of the kit's bondpad cell, TopMetal2 over TopMetal1, centres.
@@ -134,3 +134,23 @@ def frame_pins():
     for name in RESISTORS:
         pins.update(resistor_pins(name))
     return pins
+
+# Straps: every connection between the pieces, drawn as one path on one metal.
+# (name, kind, from, to, metal, width, waypoints). from and to are "core.PIN", "frame.PIN" or
+# "fp.FOOTPRINT.PORT", optionally "@x,y" to start or end at that point on the piece instead of
+# at its pin. kind is signal, ground, supply or bias; the robust bench varies ground straps one
+# at a time.
+STRAPS = [
+    # interstage
+    ("c1", "signal", "core.c1@20,147.5", "fp.xfmr.p1", "TopMetal2", 5.0, [(20.0, 152.0), (2.5, 152.0)]),
+    ("vcc_s1", "signal", "core.vcc_s1@36.4,157", "fp.xfmr.p2", "TopMetal2", 5.0, [(36.4, 160.0), (11.5, 160.0)]),
+    ("b3", "signal", "core.b3@64.5,150", "fp.xfmr.s1", "TopMetal2", 5.0, [(48.0, 150.0), (48.0, 166.0), (20.5, 166.0)]),
+    # input
+    ("rf_in", "signal", "frame.rf_in@-105,130.85", "core.rf_in", "TopMetal2", 8.0, []),
+    ("b1", "signal", "core.b1@14,128", "fp.l_in.s1", "TopMetal1", 6.0, [(14.0, 121.0), (-40.5, 121.0)]),
+    ("e1", "ground", "core.e1", "frame.gnd_s1@44,133.5", "TopMetal2", 3.0, [(24.7, 133.5)]),
+    # output
+    ("out", "signal", "core.out@68,178", "fp.l_out.s1", "TopMetal1", 5.0, [(68.0, 188.0), (240.5, 188.0)]),
+    ("det_in", "signal", "fp.l_out.s2", "core.det_in", "TopMetal2", 2.0, [(249.5, 192.0), (91.6, 192.0)]),
+    ("c2", "signal", "core.c2@76,166", "fp.l_c2.s1", "TopMetal2", 5.0, [(76.0, 186.0), (133.5, 186.0)]),
+]

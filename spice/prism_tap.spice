@@ -1,7 +1,7 @@
 * prism_tap: the amplifier with its test-mode logic, ports as in the pin table
 
-.subckt prism_tap rf_in rf_out vcc vdd_dig gnd sub iref clk rst_n test_en sel0 sel1 test
-xrf rf_in rf_out vcc vdd_dig gnd sub iref en_sense en_det en_dm test prism_tap_rf
+.subckt prism_tap rf_in rf_out vcc vdd_dig gnd gnd_o sub iref clk rst_n test_en sel0 sel1 test
+xrf rf_in rf_out vcc vdd_dig gnd gnd_o sub iref en_sense en_det en_dm test prism_tap_rf
 
 * tap_ctrl, compiled by iverilog (make logic), runs in Icarus through d_cosim, whose model
 * tap_ctrl_logic the bench gives with the path of the image. Its input pins are read at the
