@@ -59,7 +59,7 @@ datasheet:
 .PHONY: layout layout-png routes
 LAYOUT_DEPS := layout/pcells.py layout/tap_core.tcl build/xschem/tap_core.spice
 
-layout: build/layout/tap_core.gds build/layout/routes.inc build/extracted/tap_core_merged.spice
+layout: build/layout/tap_core.gds build/layout/routes.inc build/extracted/tap_core_merged.spice build/layout/tap_frame.gds
 
 # the extracted tap_core that the sign-off simulates: Magic's netlist, with the fingers of
 # each MOS merged into one instance, which runs about four times faster
@@ -80,6 +80,21 @@ build/layout/tap_core.gds: $(LAYOUT_DEPS)
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -n sg13g2 -zz -r layout/pcells.py -rd netlist=build/xschem/tap_core.spice -rd out=build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/tap_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: magic wrote no $@"; exit 1; }
+
+# tap_frame: the pads, ground plates, decap sites and feed resistors of layout/plan.py, drawn by
+# KLayout; its schematic and testbench are generated from the same plan and committed
+.PHONY: frame-schematic
+
+frame-schematic:
+	python3 tools/frame_schematic.py
+
+build/layout/tap_frame.gds: layout/tap_frame.py layout/frame.py layout/plan.py
+	@mkdir -p build/layout
+	@rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -n sg13g2 -zz -r layout/tap_frame.py -rd out=build/layout
+
+build/extracted/tap_frame.spice: build/layout/tap_frame.gds build/xschem/tap_frame.spice
+	signoff extract signoff/tap_frame.toml tap_frame
 
 layout-png: build/layout/tap_core.gds
 	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $< doc/tap_core_layout.png

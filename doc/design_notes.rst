@@ -254,6 +254,129 @@ The route lengths from each device terminal to its pin are written by the script
 ``spice/routes.inc`` (``make routes``). The sign-off rebuilds that file and compares it with
 the committed one.
 
+Layout of tap_frame
+-------------------
+
+tap_frame is the second drawn cell. It holds the probe pads, the ground plates, the decap sites
+with their snubbers and the stage-1 feed resistor, each a separate piece with its own nets,
+where ``layout/plan.py`` places them in tap_core's coordinates. The straps that join the pieces
+to each other, to tap_core and to the inductor footprints belong to the floorplan, not to this
+cell. ``layout/tap_frame.py`` draws it in KLayout from kit PCells, each made alone in a scratch
+layout, and ``tools/frame_schematic.py`` writes its schematic, symbol and testbench from the same
+plan (``make frame-schematic``), so a change to the pieces in plan.py needs both.
+
+A site is drawn from south to north. A TopMetal2 band on the bottom net runs along the south
+edge and is strapped down through TopMetal1 to one Metal5 plate under the units and the
+snubber cap. Each unit's top plate goes up through a TopVia2 array to a TopMetal2 finger over
+its column, and the snubber's rppd lies across the top of the site, its south bar strapped to
+the snubber cap's top plate and its north bar to the TopMetal2 strip that joins the fingers and
+reaches the north pin. The feed resistor is turned so that its bars run north and south, each
+strapped up to its own TopMetal2 strip at the west or east edge. The one ptap1 of the cell sits
+on the net sub, 12 um east of the sub pad, because the pad rules recommend 11.2 um from a pad to
+any Activ (Pad.d1R).
+
+The rppd sizes come from an ngspice operating point of one rppd (``cornerRES.lib res_typ``,
+27 C) with w stepped from 20 to 100 um and l at 0.5 and 1 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - w (um)
+     - l (um)
+     - resistance (ohm)
+   * - snubber, 2 ohm
+     - 100
+     - 0.5
+     - 2.000
+   * - r_feed1, 10 ohm
+     - 20
+     - 0.5
+     - 9.996
+
+Even at the least length, 2 ohm needs 100 um of width, so the site box in plan.py was made to
+hold the rppd across its top (``RPPD_UM``, ``site_caps`` and ``site_box``), and the resistor
+box is now 12 by 24 um. r_feed1 carries 4.5 mA, 0.23 mA per um of width.
+
+Each failure below was shown by ``signoff run signoff/tap_frame.toml --only drc,lvs``. The
+fixes are in the script, except the last, which belongs to the placement in plan.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - failure
+     - cause and fix
+   * - thousands of TV1.d and TV2.a to TV2.d, and rf_out shorted to five other ports in LVS
+     - The feed resistor's cut arrays were given their corners as (x1, x2, y1, y2), which filled
+       a square of about 260 um with TopVia1 and TopVia2. The calls now pass (x1, y1, x2, y2).
+   * - Slt.c.TM2 on every pad
+     - The kit's probepad type draws no dfpad, so the deck takes its 40 um of TopMetal2 for a
+       plate that needs slits. The pads use the bondpad type, the same pad with dfpad, which
+       also brings the pad rules to bear.
+   * - Slt.c.TM2 on every site, Slt.c.M5 on vcc_pad
+     - One TopMetal2 sheet covered the units, and the 16-unit site's Metal5 ran 30.6 um wide
+       above the snubber cap. The top plates now reach TopMetal2 fingers 11.8 um wide and
+       5.2 um apart (TM2.bR), and Metal5 covers only the block of units, the snubber cap and the
+       strip below them.
+   * - Pad.fR_TM2 at the four ground pads
+     - The plates ran 0.85 to 1.15 um past the pads' edges. A plate must end flush with its
+       ground pad or run on for at least 7 um, which ``frame.conflicts()`` now checks.
+
+The testbench met two traps of ngspice. It takes the net gnd for node 0, inside a subcircuit
+too, so the deck ties the port gnd to 0 and does not measure that plate. An ``ac lin 2`` sweep
+gave one point, so the deck sweeps ``dec 1`` from 1 to 100 GHz.
+
+The placement in plan.py cannot be drawn yet. ``frame.conflicts()`` finds that rf_in overlaps
+the plate gnd, that gnd_out_n and gnd_out_s miss the plate gnd_o, that the plate gnd runs 0.85
+and 1.15 um past its ground pads, that eight pairs of sites overlap, and that rf_out, vcc,
+gnd_s1 and r_feed1 overlap sites. The script prints each of them and draws the pieces anyway,
+so the sign-off of the committed placement fails in DRC and LVS. The results below are from
+``signoff run signoff/tap_frame.toml`` on a scratch copy of plan.py in which the nine sites
+were moved to a grid of their own above y = 420 um, rf_in 20 um east, gnd_out_n and gnd_out_s
+10 um east, and the plates gnd and gnd_o cut flush with their ground pads. The script, the
+schematic and the testbench were the committed ones, and the run ended with SIGNOFF PASS.
+
+The ``frame`` bench drives each site at its top net with the bottom net grounded and probes the
+snubber node, which separates the units from the snubber. With v the snubber node and i the site
+current at 1 GHz, the snubber cap is -re(i)/(w im(v)), and the units' capacitance is im(i)/w less
+that cap times re(v). The snubber's resistance is then taken at 100 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - least 4-unit site (pF, row min 0.9)
+     - 1.048
+     - 1.148
+     - 1.148
+     - 0.948
+   * - vcc_pad, 16 units (pF)
+     - 4.128
+     - 4.532
+     - 4.531
+     - 3.724
+   * - snubber resistance at 100 GHz (ohm)
+     - 1.81 to 1.94
+     - 1.88 to 2.04
+     - 1.93 to 2.09
+     - 1.73 to 1.84
+   * - r_feed1 (ohm)
+     - 9.996
+     - 10.53
+     - 10.80
+     - 9.513
+
+Every 4-unit site gives the same figure, and the snubber alone (vb3) has the highest
+resistance. The extraction is capacitance only: each 40 um pad has 22.3 fF to the substrate
+(rf_out 21.3 fF and 1.5 fF to the plate gnd_o beside it), the plate gnd_o with its two pads
+75.4 fF, gnd 76.4 fF (from the extracted netlist), gnd_s1 4.1 fF and gnd_s2 10.5 fF.
+``benches/testpin.inc`` states 72 fF for the kit's default 80 um octagon, not for these pads.
+
 Planted circuit fault hidden by the drawn core
 ----------------------------------------------
 

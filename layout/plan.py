@@ -49,10 +49,20 @@ PLATES = {
 # Decap sites. Each is a block of cap_cmim units of UNIT_UM square between a top and a bottom
 # net, and optionally a snubber beside it: one rppd of about snubber ohm in series with one
 # cap_cmim of snubber side, between the same two nets. at is the site's lower left corner.
+# Inside the margin, a site holds its bottom strap band, the caps above it and, with a snubber,
+# the snubber's rppd in a band across the top.
 UNIT_UM = 13.0
 UNIT_PITCH_UM = 17.0
 SITE_MARGIN_UM = 3.0
+SITE_STRAP_UM = 8.0
+SITE_TOP_UM = 2.0
+SNUBBER_BAND_UM = 9.5
 SNUBBER = {"ohm": 2.0, "side": 26.0}
+
+# rppd (w, l) in um for each resistance drawn, from the kit's model at tt and 27 C
+# (2.000 and 9.996 ohm); a 2 ohm rppd is 100 um wide even at the least length
+RPPD_UM = {2.0: (100.0, 0.5), 10.0: (20.0, 0.5)}
+
 SITES = {
     "vb1": {"at": (-75.0, 140.0), "units": 4, "snubber": SNUBBER},
     "vcas1": {"at": (-40.0, 100.0), "units": 4, "snubber": SNUBBER},
@@ -78,18 +88,36 @@ def site_grid(name):
     return columns, rows
 
 
-def site_box(name):
-    """(x1, y1, x2, y2) of a site: its units, then its snubber to their right."""
+def rppd_size(ohm):
+    if ohm not in RPPD_UM:
+        raise KeyError(f"no rppd size for {ohm} ohm in RPPD_UM")
+    return RPPD_UM[ohm]
+
+
+def site_caps(name):
+    """(width, height) of a site's MIM area: its units, then its snubber's cap to their right."""
     site = SITES[name]
     columns, rows = site_grid(name)
-    width = columns * UNIT_PITCH_UM
-    height = rows * UNIT_PITCH_UM
+    gap = UNIT_PITCH_UM - UNIT_UM
+    width = columns * UNIT_PITCH_UM - gap if columns else 0.0
+    height = rows * UNIT_PITCH_UM - gap if rows else 0.0
     if site["snubber"]:
         side = site["snubber"]["side"]
-        width += side + 2 * SITE_MARGIN_UM
-        height = max(height, side + 4 * SITE_MARGIN_UM + UNIT_PITCH_UM / 2)
+        width += side + (gap if columns else 0.0)
+        height = max(height, side)
+    return width, height
+
+
+def site_box(name):
+    """(x1, y1, x2, y2) of a site: the strap band, the caps and the snubber's band, in the margin."""
+    site = SITES[name]
+    width, height = site_caps(name)
+    top = SITE_TOP_UM
+    if site["snubber"]:
+        width = max(width, rppd_size(site["snubber"]["ohm"])[0])
+        top = SNUBBER_BAND_UM
     x, y = site["at"]
-    return (x, y, x + width + 2 * SITE_MARGIN_UM, y + height + 2 * SITE_MARGIN_UM)
+    return (x, y, x + width + 2 * SITE_MARGIN_UM, y + SITE_STRAP_UM + height + top + 2 * SITE_MARGIN_UM)
 
 
 def site_pins(name):
@@ -109,7 +137,8 @@ def pad_pins():
     return {PAD_NET.get(name, name): (x, y) for name, (x, y) in PADS.items() if name not in PAD_NET}
 
 
-RESISTOR_BOX_UM = (24.0, 12.0)
+# the rppd lies across the box, its width along y
+RESISTOR_BOX_UM = (12.0, 24.0)
 
 
 def resistor_box(name):

@@ -1,0 +1,281 @@
+# tap_frame layout: the pads, ground plates, decap sites and feed resistors of layout/plan.py
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -n sg13g2 -zz -r layout/tap_frame.py -rd out=build/layout
+import math
+import sys
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import frame  # noqa: E402
+import plan  # noqa: E402
+
+LAYERS = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+PIN_TEXT = (134, 25)
+# cut layer above each metal: (name, side, space)
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.22), "Metal2": ("Via2", 0.19, 0.22), "Metal3": ("Via3", 0.19, 0.22),
+    "Metal4": ("Via4", 0.19, 0.22), "Metal5": ("TopVia1", 0.42, 0.42), "TopMetal1": ("TopVia2", 0.9, 1.06),
+}
+GRID = 0.005
+
+# The probepad type draws no dfpad, and the kit's deck then wants slits in its 40 um of
+# TopMetal2 (Slt.c.TM2). The bondpad type is the same pad with dfpad, which the pad rules check.
+BONDPAD = {"shape": "square", "padType": "bondpad", "stack": "t", "topMetal": "TM2", "bottomMetal": "TM1"}
+# TopMetal2 over a column of units: their TopVia2 arrays and 0.55 um around, 5.2 um apart (TM2.bR)
+FINGER_UM = 11.8
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("tap_frame")
+        self.made = {}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+
+    def cuts(self, metal, x1, y1, x2, y2):
+        """An array of the cuts above a metal, centred in the box and as many as fit."""
+        layer, side, space = CUTS[metal]
+        pitch = side + space
+        across = int(math.floor((x2 - x1 + space) / pitch + 1e-9))
+        up = int(math.floor((y2 - y1 + space) / pitch + 1e-9))
+        if across < 1 or up < 1:
+            raise SystemExit(f"tap_frame: no {layer} fits in ({x1:g}, {y1:g}, {x2:g}, {y2:g})")
+        left = snap(x1 + (x2 - x1 - (across * pitch - space)) / 2)
+        bottom = snap(y1 + (y2 - y1 - (up * pitch - space)) / 2)
+        for i in range(across):
+            for j in range(up):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(layer, x, y, x + side, y + side)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.layout.layer(*PIN_TEXT)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+    def pcell(self, name, pcell, parameters):
+        """The kit's PCell as a plain cell of its own; each is made alone in a scratch layout."""
+        if name not in self.made:
+            scratch = pya.Layout()
+            scratch.dbu = self.layout.dbu
+            holder = scratch.create_cell(name)
+            made = scratch.create_cell(pcell, "SG13_dev", parameters)
+            if made is None:
+                raise SystemExit(f"tap_frame: SG13_dev has no PCell {pcell}")
+            holder.insert(pya.CellInstArray(made.cell_index(), pya.Trans()))
+            holder.flatten(True)
+            if holder.bbox().empty():
+                raise SystemExit(f"tap_frame: {pcell} {parameters} drew nothing")
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(holder)
+            self.made[name] = cell
+        return self.made[name]
+
+    def place(self, cell, x, y, rotation=0):
+        trans = pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return trans
+
+    def shapes_of(self, cell, layer, trans):
+        """Merged boxes of one layer of a placed cell, in um, west to east then south to north."""
+        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+        boxes = [trans * polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+        return sorted(((b.left, b.bottom, b.right, b.top) for b in boxes), key=lambda b: (b[0], b[1]))
+
+
+def rppd_cell(drawing, ohm):
+    width, length = plan.rppd_size(ohm)
+    name = f"rppd_w{width:g}_l{length:g}".replace(".", "p")
+    return drawing.pcell(name, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"}), width, length
+
+
+def cmim_cell(drawing, side):
+    name = f"cmim_{side:g}".replace(".", "p")
+    return drawing.pcell(name, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+
+
+def strap_bar(drawing, bar, strip, cuts, horizontal):
+    """Via1 to Via4 along an rppd's contact bar, under Metal2 to Metal4 strips."""
+    x1, y1, x2, y2 = bar
+    if horizontal:
+        drawing.cuts("Metal1", x1 + 0.1, y1, x2 - 0.1, y2)
+    else:
+        drawing.cuts("Metal1", x1, y1 + 0.1, x2, y2 - 0.1)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        drawing.rect(metal, *strip)
+        drawing.cuts(metal, *cuts)
+
+
+def draw_pads(drawing):
+    for name, (x, y) in plan.PADS.items():
+        size = f"{plan.PAD_UM:g}u"
+        cell = drawing.pcell(f"pad_{plan.PAD_UM:g}".replace(".", "p"), "bondpad", {**BONDPAD, "diameter": size})
+        drawing.place(cell, x, y)
+
+
+def draw_tie(drawing):
+    """One ptap1 east of the sub pad, brought up to the pad's TopMetal1 ring."""
+    x1, y1, x2, y2 = frame.tie_box()
+    side = f"{frame.TIE_UM:g}u"
+    cell = drawing.pcell(f"ptap1_{frame.TIE_UM:g}".replace(".", "p"), "ptap1", {"w": side, "l": side})
+    drawing.place(cell, x1, y1)
+    cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+    drawing.cuts("Metal1", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        drawing.rect(metal, cx - 0.7, cy - 0.7, cx + 0.7, cy + 0.7)
+        drawing.cuts(metal, cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+    drawing.rect("Metal5", cx - 0.7, cy - 0.7, cx + 0.7, cy + 0.7)
+    drawing.cuts("Metal5", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    pad_east = plan.pad_box("sub")[2]
+    drawing.rect("TopMetal1", pad_east - 1.0, cy - 1.25, x2 + 0.5, cy + 1.25)
+
+
+def draw_plates(drawing):
+    for name, (x1, y1, x2, y2) in plan.PLATES.items():
+        drawing.rect("TopMetal2", x1, y1, x2, y2)
+
+
+def draw_site(drawing, name):
+    """Units and snubber cap on one Metal5 bottom plate, strapped up to a TopMetal2 band at the
+    south; the unit top plates under TopMetal2 that reaches the north edge, and the snubber's
+    rppd across the top between that metal and the snubber cap's top plate."""
+    site = plan.SITES[name]
+    x1, y1, x2, y2 = plan.site_box(name)
+    margin = plan.SITE_MARGIN_UM
+    left, bottom, right = x1 + margin, y1 + margin, x2 - margin
+    middle = (x1 + x2) / 2
+    columns, rows = plan.site_grid(name)
+    caps_width, caps_height = plan.site_caps(name)
+    pitch = plan.UNIT_PITCH_UM
+    gap = pitch - plan.UNIT_UM
+    floor = bottom + plan.SITE_STRAP_UM
+    ceiling = floor + caps_height
+
+    # bottom plates: the units' block, the snubber cap's own plate and the strip below both
+    units_width = columns * pitch - gap if columns else 0.0
+    units_height = rows * pitch - gap if rows else 0.0
+    if columns:
+        drawing.rect("Metal5", left - 0.6, bottom + 1.8, left + units_width + 0.6, floor + units_height + 0.6)
+    drawing.rect("Metal5", left - 0.6, bottom + 1.8, left + caps_width + 0.6, floor)
+    drawing.cuts("Metal5", left + 0.5, bottom + 1.9, left + caps_width - 0.5, bottom + 2.32)
+    drawing.rect("TopMetal1", left, bottom, right, bottom + 3.0)
+    drawing.cuts("TopMetal1", left + 0.5, bottom + 0.5, right - 0.5, bottom + 1.4)
+    drawing.rect("TopMetal2", left, bottom, right, bottom + 3.0)
+    drawing.rect("TopMetal2", middle - 2.0, y1, middle + 2.0, bottom + 3.0)
+
+    # units; TopMetal2 fingers over the columns, joined by a strip across the top, keep every
+    # plate under 30 um so that it needs no slits (Slt.c)
+    unit = cmim_cell(drawing, plan.UNIT_UM)
+    for index in range(site["units"]):
+        column, row = index % columns, index // columns
+        trans = drawing.place(unit, left + column * pitch, floor + row * pitch)
+        for plate in drawing.shapes_of(unit, "TopMetal1", trans):
+            drawing.cuts("TopMetal1", plate[0] + 0.5, plate[1] + 0.5, plate[2] - 0.5, plate[3] - 0.5)
+    if site["snubber"]:
+        strip = (ceiling + plan.SNUBBER_BAND_UM - 3.0, ceiling + plan.SNUBBER_BAND_UM)
+    else:
+        strip = (ceiling - 1.0, ceiling + plan.SITE_TOP_UM)
+    for column in range(columns):
+        centre = left + column * pitch + plan.UNIT_UM / 2
+        drawing.rect("TopMetal2", centre - FINGER_UM / 2, floor, centre + FINGER_UM / 2, strip[1])
+    drawing.rect("TopMetal2", left, strip[0], right, strip[1])
+    drawing.rect("TopMetal2", middle - 2.0, strip[1] - 1.0, middle + 2.0, y2)
+    if not site["snubber"]:
+        return
+
+    # snubber cap, its top plate carried north to the rppd
+    side = site["snubber"]["side"]
+    cap_left = left + (columns * pitch if columns else 0.0)
+    cap = cmim_cell(drawing, side)
+    trans = drawing.place(cap, cap_left, floor)
+    if columns:
+        drawing.rect("Metal5", left + units_width, bottom + 1.8, cap_left, floor + side + 0.6)
+    plate = drawing.shapes_of(cap, "TopMetal1", trans)[0]
+    drawing.rect("TopMetal1", plate[0], plate[3] - 1.0, plate[2], ceiling + 2.5)
+    drawing.rect("TopMetal1", left, ceiling + 2.0, right, ceiling + 4.0)
+
+    # rppd: its south bar on the snubber node, its north bar on the top net
+    resistor, width, _ = rppd_cell(drawing, site["snubber"]["ohm"])
+    trans = drawing.place(resistor, middle - width / 2, ceiling + 4.4)
+    south, north = sorted(drawing.shapes_of(resistor, "Metal1", trans), key=lambda b: b[1])
+    start, end = south[0], south[2]
+    centre = (south[1] + south[3]) / 2
+    strap_bar(drawing, south, (start, centre - 0.2, end, centre + 0.2),
+              (start + 0.1, south[1], end - 0.1, south[3]), True)
+    drawing.rect("Metal5", start, ceiling + 1.4, end, centre + 0.2)
+    drawing.cuts("Metal5", start + 0.5, ceiling + 2.6, end - 0.5, ceiling + 3.02)
+    centre = (north[1] + north[3]) / 2
+    strap_bar(drawing, north, (start, centre - 0.2, end, centre + 0.2),
+              (start + 0.1, north[1], end - 0.1, north[3]), True)
+    drawing.rect("Metal5", start, centre - 0.2, end, ceiling + 7.4)
+    drawing.cuts("Metal5", start + 0.5, ceiling + 6.8, end - 0.5, ceiling + 7.22)
+    drawing.rect("TopMetal1", left, ceiling + 5.7, right, ceiling + 9.0)
+    drawing.cuts("TopMetal1", left + 0.5, ceiling + 7.6, right - 0.5, ceiling + 8.5)
+
+
+def draw_resistor(drawing, name):
+    """The rppd across the box, its bars running north and south, each strapped up to a
+    TopMetal2 strip that reaches its own edge of the box."""
+    x1, y1, x2, y2 = plan.resistor_box(name)
+    resistor, width, length = rppd_cell(drawing, plan.RESISTORS[name]["ohm"])
+    if width + 2.0 > y2 - y1:
+        raise SystemExit(f"tap_frame: a {width:g} um rppd does not fit the {y2 - y1:g} um box of {name}")
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    # R270 turns the PCell's bars, south and north, to west and east
+    trans = drawing.place(resistor, xc - length / 2, yc + width / 2, 270)
+    west, east = drawing.shapes_of(resistor, "Metal1", trans)
+    low, high = yc - width / 2, yc + width / 2
+    for bar, outward in ((west, -1), (east, 1)):
+        centre = (bar[0] + bar[2]) / 2
+        strap_bar(drawing, bar, (centre - 0.2, low, centre + 0.2, high), (bar[0], low + 0.1, bar[2], high - 0.1), False)
+        inner, outer = centre - 0.2 * outward, xc + 4.6 * outward
+        drawing.rect("Metal5", inner, low, outer, high)
+        near, far = sorted((xc + 1.6 * outward, xc + 2.6 * outward))
+        drawing.cuts("Metal5", near, low + 0.5, far, high - 0.5)
+        drawing.rect("TopMetal1", xc + 0.85 * outward, low, xc + 5.5 * outward, high)
+        near, far = sorted((xc + 3.5 * outward, xc + 4.9 * outward))
+        drawing.cuts("TopMetal1", near, low + 0.5, far, high - 0.5)
+        edge = x1 if outward < 0 else x2
+        drawing.rect("TopMetal2", xc + 1.1 * outward, low, edge, high)
+
+
+def main():
+    out = Path(globals().get("out", "build/layout"))
+    out.mkdir(parents=True, exist_ok=True)
+    if pya.Library.library_by_name("SG13_dev") is None:
+        raise SystemExit("tap_frame: KLayout has no SG13_dev library (KLAYOUT_PATH, technology sg13g2)")
+    for conflict in frame.conflicts():
+        print(f"tap_frame: warning: plan.py: {conflict}", file=sys.stderr)
+
+    drawing = Drawing()
+    draw_pads(drawing)
+    draw_tie(drawing)
+    draw_plates(drawing)
+    for name in plan.SITES:
+        draw_site(drawing, name)
+    for name in plan.RESISTORS:
+        draw_resistor(drawing, name)
+    for net, (x, y) in plan.frame_pins().items():
+        drawing.label(net, x, y)
+
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(str(out / "tap_frame.gds"), options)
+    print(f"tap_frame: {len(frame.devices())} devices, {len(plan.frame_pins())} pins")
+
+
+try:
+    main()
+except SystemExit as error:
+    print(error, file=sys.stderr)
+    sys.exit(1)

@@ -36,6 +36,7 @@ fix, and the CPU time of each bench).
 | `tap_det` | xschem | Qd and its dummy Qdm, cap_cmim divider, rppd loads, 500 MHz output pole |
 | `tap_mux` | xschem | sense mirror to (Ic1 + Ic3)/100, three hv transmission gates, three level shifters |
 | `tap_core` | xschem, Magic layout (`layout/`) | the five blocks above, drawn as one cell, with every port a pin on metal |
+| `tap_frame` | KLayout layout (`layout/tap_frame.py`), generated xschem schematic | the probe pads, ground plates, decap sites with their snubbers and the stage-1 feed resistor that `layout/plan.py` places around tap_core, each a piece of its own for the floorplan's straps to join |
 | `tap_amp` | SPICE (`spice/tap_amp.spice`) | tap_core, every inductor, every decap and the ground-return network, with the interstage open at b3 so that the model can measure each stage |
 | `prism_tap_rf` | SPICE | tap_amp with its interstage joined: the amplifier and its test path, the enables as pins |
 | `tap_ctrl` | SystemVerilog (`rtl/`), OpenROAD flow (`flow/`) | synchronises test_en and sel to clk, decodes them one-hot into the three enables, breaks before it makes, resets to all off |
@@ -146,6 +147,12 @@ Draw and check tap_core alone, and refresh its layout plot:
 
     make layout && signoff run signoff/tap_core.toml
     make layout-png
+
+Draw and check tap_frame alone; after a change to the pieces in `layout/plan.py`, write its
+schematic, symbol and testbench again first:
+
+    make frame-schematic
+    make netlist build/layout/tap_frame.gds && signoff run signoff/tap_frame.toml
 
 After a layout change, write the route straps from the drawn lengths; after a circuit or route
 change, search the inductor values again on the extracted core:
