@@ -50,7 +50,7 @@ foreach sel 3 1 2 0
   end
   tran 0.4p 0.6n 0 0.4p
 
-  * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q8, then Qd and Qdm
+  * Q1 Q2 Q5 of stage 1, Q3 Q4 Q5 of stage 2, bias Q1 to Q8, then the detector diode Qb, Qd and Qdm
   * Inner nets go by their names in the extracted core (x1_e2 for x1.e2), which every
   * sign-off run simulates; signoff does not rename probes below the nested xcore.
   let vq = 0
@@ -80,7 +80,7 @@ foreach sel 3 1 2 0
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xamp.xcore.x3_pd2) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.vbdet) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x4_vbdet) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xamp.xcore.det) - v(xdut.xamp.gnd_dc))
   let vq = each gt vq ? each : vq

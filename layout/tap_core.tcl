@@ -165,14 +165,6 @@ proc npn_b {name} {
   return [list [expr {$x1 + 0.06}] [expr {$y1 - 0.6}] [expr {$x2 - 0.06}] [expr {$y1 - 0.1}]]
 }
 
-# width that an npn13G2 cell has beyond a one-emitter cell
-proc npn_extra {cell} {
-  global term
-  lassign [lindex $term($cell,bbox) 0] x1 y1 x2 y2
-  lassign [lindex $term(npn13G2_nx1,bbox) 0] a b c d
-  return [expr {($x2 - $x1) - ($c - $a)}]
-}
-
 # a dummy npn13G2: collector, base and emitter shorted on Metal1
 proc npn_tie {name} {
   lassign [term $name E] x1 y1 x2 y2
@@ -267,97 +259,154 @@ proc ptap {name x y {cell ptap1_w1_l1}} {
   return [term $name metal]
 }
 
-# Detector: Qd and its dummy Qdm in one row between two tied dummies, the same orientation.
-# Each device has a column of its own: load and filter cap above, base divider and bias resistor below.
-# detector resistor in a device column: its near end strapped on Metal2 to the device
-# terminal at height y_dev, its far end taken up to Metal3; returns the far end's height
-proc column_res {name x y cx y_dev near far} {
-  place [cellof tap_det X$name] $name $x $y
-  lassign [term $name ends $near] r1 r2 r3 r4
-  rect m2 [expr {$cx - 0.5}] [expr {min($y_dev, $r2)}] [expr {$cx + 0.5}] [expr {max($y_dev, $r4)}]
-  via 1 [cut 1 $cx [expr {($r2 + $r4) / 2.0}]]
-  lassign [term $name ends $far] r1 r2 r3 r4
-  set y_far [expr {($r2 + $r4) / 2.0}]
-  via 1 [cut 1 $cx $y_far]
-  via 2 [cut 2 $cx $y_far]
-  return $y_far
-}
-
+# Detector: Qd, its dummy Qdm and their bias diode Qb, four units each, in two rows of one
+# orientation between tied dummies, each device centred on the pair of rows. Collectors rise to
+# Metal4 tracks above a row and bases fall to tracks below it; the RF divider sits under det_in.
 proc draw_det {} {
-  global pitch_npn
-  global block
+  global block devices term
   set block tap_det
   load tap_det -silent
-  set cell [cellof tap_det XQd]
-  set pitch [expr {$pitch_npn + [npn_extra $cell]}]
-  set x0 0.0
-  foreach name {Dl Qd Qdm Dr} {
-    place $cell $name $x0 0
-    set x($name) [lindex [mid [term $name E]] 0]
-    set x0 [expr {$x0 + $pitch}]
-  }
-  npn_tie Dl
-  npn_tie Dr
+  foreach d $devices(tap_det) { set nets([lindex $d 0]) [lindex $d 2] }
 
-  # gnd_dc: every emitter on a Metal3 bar along the row
-  rect m3 [expr {$x(Dl) - 0.8}] -0.6 [expr {$x(Dr) + 0.8}] 0.6
-  foreach name {Dl Qd Qdm Dr} { via 2 [list [expr {$x($name) - 0.6}] -0.5 [expr {$x($name) + 0.6}] 0.5] }
+  set rows [list 0.0 {Da XQb1 XQd1 XQdm1 XQdm2 XQd2 XQb2 Db} -13.5 {Dc XQb3 XQdm3 XQd3 XQd4 XQdm4 XQb4 Dd}]
+  # Tracks sit 1 um apart, and bd and bdm, and det and dm, never side by side: a tone coupled into
+  # bdm shows as a dm shift, and the tracks' coupling slows the output pole.
+  array set ct {0,det 4.5 0,vbdet 5.5 0,dm 6.5 1,vbdet -5.3 1,dm -6.3 1,det -8.3}
+  array set bt {0,bd -4.3 0,vbdet -5.3 0,bdm -7.3 1,bd -17.8 1,vbdet -18.8 1,bdm -19.8}
+  foreach key [concat [array names ct] [array names bt]] { set span([expr {[info exists ct($key)] ? $ct($key) : $bt($key)}]) {} }
 
-  foreach {name load fcap bres ccap pcap} {Qd Rld Cfd Rbd Ccd Cpd Qdm Rlm Cfm Rbm Ccm Cpm} {
-    set cx $x($name)
-    lassign [npn_c $name] c1 c2 c3 c4
-    lassign [npn_b $name] b1 b2 b3 b4
-
-    # load resistor from vcc above the collector
-    set vcc_y [column_res $load [expr {$cx - 0.25}] 6.0 $cx $c2 0 1]
-
-    # filter cap beside the load, top plate on the collector
-    place [cellof tap_det X$fcap] $fcap [expr {$cx + 1.2}] 8.0
-    lassign [cap_top $fcap left 2] vx vy
-    rect m2 [expr {$cx - 0.5}] $c2 [expr {$vx + 0.16}] [expr {$vy + 0.16}]
-    lassign [term $fcap bottom] p1 p2 p3 p4
-    lassign [cap_bottom $fcap [expr {$p3 - 0.4}] [expr {$p2 + 0.4}] 3] gx gy
-    rect m3 [expr {$gx - 0.3}] 0 [expr {$gx + 0.3}] $gy
-
-    # divider cap Cp under the row: top plate on the base, bottom plate to gnd_dc
-    place [cellof tap_det X$pcap] $pcap [expr {$cx - 1.8}] -8.81
-    lassign [cap_top $pcap up 2] vx vy
-    lassign [term $pcap bottom] p1 p2 p3 p4
-    lassign [cap_bottom $pcap [expr {$p1 + 0.4}] [expr {$p4 - 0.4}] 3] gx gy
-    rect m3 [expr {$gx - 0.3}] 0 [expr {$gx + 0.3}] $gy
-
-    # coupling cap Cc below it, bottom plate on the base
-    place [cellof tap_det X$ccap] $ccap [expr {$cx - 1.13}] -12.86
-    lassign [term $ccap bottom] q1 q2 q3 q4
-    cap_bottom $ccap $cx [expr {$q4 - 0.35}] 2
-    set top($name) [term $ccap top]
-
-    # base resistor from vbdet at the foot of the column
-    set vbdet_y [column_res $bres [expr {$cx - 0.25}] -16.8 $cx $b4 1 0]
+  # units: collector line up, base line down, emitter onto the row's gnd_dc bar
+  set r 0
+  foreach {y names} $rows {
+    set cells [lmap name $names {expr {[string match D? $name] ? "npn13G2_nx1" : [cellof tap_det $name]}}]
+    lassign [npn_row $names $cells 0 $y] centres row_end
+    foreach name $names x $centres {
+      stack 2 4 [cut 2 $x $y]
+      if {[string match D? $name]} { npn_tie $name; continue }
+      lassign $nets($name) c b
+      lassign [npn_c $name] a y1 a y2
+      set yc [expr {($y1 + $y2) / 2.0}]
+      vline $x $yc $ct($r,$c) [list $yc 2 $ct($r,$c) 4]
+      lappend span($ct($r,$c)) $x
+      lassign [npn_b $name] a y1 a y2
+      set yb [expr {($y1 + $y2) / 2.0}]
+      vline [expr {$x + 0.6}] $yb $bt($r,$b) [list $yb 2 $bt($r,$b) 4]
+      lappend span($bt($r,$b)) [expr {$x + 0.6}]
+      # a diode's base via in the channel sits beside the lower row's collector via, so the two are joined
+      if {$r == 0 && $b eq "vbdet"} {
+        foreach layer {m3 m4} { rect $layer [expr {$x - 0.2}] [expr {$bt($r,$b) - 0.2}] [expr {$x + 0.8}] [expr {$bt($r,$b) + 0.2}] }
+      }
+    }
+    set ybar($r) $y
+    incr r
   }
 
-  # the dummy's coupling cap has its top plate on gnd_dc, taken down beside the column
-  lassign [cap_top Ccm right 3] vx vy
-  rect m3 [expr {$vx - 0.3}] $vy [expr {$x(Dr) + 0.3}] [expr {$vy + 0.6}]
-  rect m3 [expr {$x(Dr) - 0.3}] $vy [expr {$x(Dr) + 0.3}] 0
+  # the two rows' tracks joined at the ends: bd at the left, the rest at the right
+  foreach {x ys} {-1.4 {-4.3 -17.8} 54.6 {4.5 -8.3} 55.2 {6.5 -6.3} 55.8 {5.5 -5.3 -18.8} 57.0 {-7.3 -19.8}} {
+    set taps {}
+    foreach y $ys { lappend taps $y 4; lappend span($y) $x }
+    vline $x [lindex $ys 0] [lindex $ys end] $taps
+  }
+  vline 56.4 0.0 -13.5 {0.0 4 -13.5 4}
 
-  # vcc and vbdet bars on Metal3
-  rect m3 [expr {$x(Qd) - 0.8}] [expr {$vcc_y - 0.4}] [expr {$x(Qdm) + 0.8}] [expr {$vcc_y + 0.4}]
-  rect m3 [expr {$x(Qd) - 0.8}] [expr {$vbdet_y - 0.4}] [expr {$x(Qdm) + 0.8}] [expr {$vbdet_y + 0.4}]
+  # loads and bias feed side by side from a vcc bar, the shunt beside them
+  set yv 12.0
+  foreach name {XRld XRfeed XRlm} x {58.0 60.0 62.0} y {4.5 5.5 6.5} {
+    lassign [res_from_top $name [cellof tap_det $name] $x $yv] xl yl xt yt
+    stack 1 4 [cut 2 $xt $yt]
+    vline $xl $yl $y [list $yl 1 $y 4]
+    lappend span($y) $xl
+  }
+  rect m4 57.6 [expr {$yv - 0.2}] 62.4 [expr {$yv + 0.2}]
+  lassign [res_from_top XRshunt [cellof tap_det XRshunt] 64.0 7.6] xl yl xt yt
+  vline $xt $yt 5.5 [list $yt 1 5.5 4]
+  vline $xl $yl $ybar(1) [list $yl 1 $ybar(1) 4]
+  lappend span(5.5) $xt
 
-  # substrate tie beside the row
-  set tap [ptap Ts [expr {$x(Dl) - 0.5}] -6.0]
+  # vbdet decap over the top row: top plate to the vbdet track, bottom plate to the gnd_dc bar
+  set cell [cellof tap_det XCvb]
+  lassign [lindex $term($cell,bottom) 0] b1 b2 b3 b4
+  place $cell XCvb [expr {9.5 - $b1}] [expr {7.0 - $b2}]
+  lassign [cap_top XCvb left 4] vx vy
+  vline $vx $vy 5.5 [list $vy 4 5.5 4]
+  lappend span(5.5) $vx
+  lassign [term XCvb bottom] b1 b2 b3 b4
+  rect m5 [expr {$b3 - 1.0}] 0.0 [expr {$b3 - 0.4}] $b2
+  stack 4 5 [cut 4 [expr {$b3 - 0.7}] 0.0]
 
-  pin vcc m3 [list [expr {$x(Qd) + 2}] [expr {$vcc_y - 0.4}] [expr {$x(Qd) + 3}] [expr {$vcc_y + 0.4}]]
-  pin vbdet m3 [list [expr {$x(Qd) + 2}] [expr {$vbdet_y - 0.4}] [expr {$x(Qd) + 3}] [expr {$vbdet_y + 0.4}]]
-  pin gnd_dc m3 [list [expr {$x(Dl) - 0.8}] -0.6 [expr {$x(Dl) + 0.2}] 0.6]
-  pin det m2 [list [expr {$x(Qd) - 0.5}] 3.0 [expr {$x(Qd) + 0.5}] 4.0]
-  pin dm m2 [list [expr {$x(Qdm) - 0.5}] 3.0 [expr {$x(Qdm) + 0.5}] 4.0]
-  lassign $top(Qd) t1 t2 t3 t4
-  set cy [expr {($t2 + $t4) / 2.0}]
-  rect m6 [expr {$x(Dl) - 3.0}] [expr {$cy - 0.82}] $t3 [expr {$cy + 0.82}]
-  pin det_in m6 [list [expr {$x(Dl) - 3.0}] [expr {$cy - 0.82}] [expr {$x(Dl) - 1.0}] [expr {$cy + 0.82}]]
-  note det_in "Ccd top plate" TopMetal1 1.64 [list [expr {$x(Dl) - 2.0}] $cy] [list [list $t1 $cy]]
+  # gnd_dc bars of the rows; the top one runs on under the RF divider
+  rect m4 -9.6 -0.3 56.6 0.3
+  rect m4 2.0 [expr {$ybar(1) - 0.3}] 64.2 [expr {$ybar(1) + 0.3}]
+
+  # RF divider: Cpd's top plate and Ccd's bottom plate on bd, taken to the base line at x -1.4
+  place [cellof tap_det XCpd] XCpd -9.5 0.0
+  lassign [cap_top XCpd right 4] vx vy
+  rect m4 $vx [expr {$vy - 0.2}] -1.4 [expr {$vy + 0.2}]
+  stack 3 4 [cut 3 -1.4 $vy]
+  rect m3 -1.5 $vy -1.3 -4.3
+  cap_bottom XCpd -9.4 0.0 4
+  place [cellof tap_det XCcd] XCcd -13.5 6.0
+  lassign [term XCcd bottom] p1 p2 p3 p4
+  rect m5 $p3 [expr {$p2 + 0.2}] [expr {$vx + 0.2}] [expr {$p2 + 0.6}]
+  rect m5 [expr {$vx - 0.2}] $vy [expr {$vx + 0.2}] [expr {$p2 + 0.6}]
+
+  # det_in: Ccd's top plate up to a TopMetal2 pin on the block's top edge
+  lassign [term XCcd top] t1 t2 t3 t4
+  lassign [mid [list $t1 $t2 $t3 $t4]] cx cy
+  set yp [expr {$p4 + 2.75}]
+  rect m6 [expr {$cx - 0.82}] [expr {$cy - 0.82}] [expr {$cx + 0.82}] $yp
+  via 6 [cut 6 $cx $yp]
+  set padd [list [expr {$cx - 1.05}] [expr {$yp - 1.05}] [expr {$cx + 1.05}] [expr {$yp + 1.05}]]
+  rect m7 {*}$padd
+  pin det_in m7 $padd
+  note det_in "Ccd top plate" TopMetal1 1.64 [list $cx $yp] [list [list $cx $cy]]
+
+  # dummy's divider and the base resistors under the bottom row, right of the core's det and dm drops
+  set ylow -27.5
+  place [cellof tap_det XCcm] XCcm 29.8 [expr {$ylow + 0.5}]
+  lassign [term XCcm bottom] p1 p2 p3 p4
+  lassign [cap_bottom XCcm [expr {$p1 + 0.5}] [expr {$p2 + 0.5}] 4] bx by
+  vline $bx $by -19.8 [list $by 4 -19.8 4]
+  lappend span(-19.8) $bx
+  lassign [cap_top XCcm right 5] vx vy
+  place [cellof tap_det XCpm] XCpm 35.65 $ylow
+  lassign [term XCpm bottom] q1 q2 q3 q4
+  rect m5 $vx [expr {$vy - 0.36}] $q1 [expr {$vy + 0.36}]
+  lassign [cap_top XCpm up 4] vx vy
+  vline $vx $vy -19.8 [list $vy 4 -19.8 4]
+  lappend span(-19.8) $vx
+  foreach name {XRbm XRbd} x {31.2 33.2} y {-19.8 -17.8} {
+    lassign [res_from_top $name [cellof tap_det $name] $x -21.0] xl yl xt yt
+    vline $xt $yt $y [list $yt 1 $y 4]
+    lappend span($y) $xt
+    set bottoms($name) [list $xl $yl]
+  }
+  lassign $bottoms(XRbm) x1 y1
+  lassign $bottoms(XRbd) x2 y2
+  rect m1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y1 + 0.15}]
+  vline 32.2 $y1 -18.8 [list $y1 1 -18.8 4]
+  lappend span(-18.8) 32.2
+
+  # the dummy's divider returns to the bottom row's gnd_dc bar
+  rect m5 [expr {$q3 - 0.65}] $q4 [expr {$q3 - 0.05}] [expr {$ybar(1) + 0.2}]
+  stack 4 5 [cut 4 [expr {$q3 - 0.35}] $ybar(1)]
+
+  # gnd_dc spine on TopMetal1, which the core carries on down
+  rect m6 6.43 [expr {$ylow - 0.2}] 8.07 0.82
+  foreach y [list 0.0 $ybar(1)] { up_to 4 6 7.25 $y }
+
+  # tracks, det carried out to where the core takes it down
+  lappend span(-8.3) 17.0
+  foreach y [array names span] {
+    if {[llength $span($y)]} { track $y [tcl::mathfunc::min {*}$span($y)] [tcl::mathfunc::max {*}$span($y)] }
+  }
+
+  set tap [ptap Ts -3.0 -24.0]
+
+  pin vcc m4 [list 57.6 [expr {$yv - 0.2}] 62.4 [expr {$yv + 0.2}]]
+  pin gnd_dc m6 [list 6.43 [expr {$ylow - 0.2}] 8.07 [expr {$ylow + 0.8}]]
+  pin det m4 [list 16.8 -8.45 17.2 -8.15]
+  pin dm m4 [list 26.8 -6.45 27.2 -6.15]
   pin sub m1 $tap
 }
 
@@ -601,7 +650,7 @@ proc res_from_top {name cell x y} {
   return [res_ends $name]
 }
 
-# Bias: the npn mirror row (Widlar pair, cascode bias units, replicas and the detector diode) between
+# Bias: the npn mirror row (Widlar pair, cascode bias units and replicas) between
 # dummies, with the collector channel above it and the base channel below; the pmos mirror on top and
 # the resistors in columns at the right.
 proc draw_bias {} {
@@ -610,17 +659,16 @@ proc draw_bias {} {
   load tap_bias -silent
   foreach d $devices(tap_bias) { set nets([lindex $d 0]) [lindex $d 2] }
 
-  # row order: dummy, Widlar device, first halves of the replicas, reference and its plain copies with
-  # the detector diode in the middle, second halves of the replicas, dummy
+  # row order: dummy, Widlar device, first halves of the replicas, reference and its plain copies,
+  # second halves of the replicas, dummy
   set q5 [lmap d [pick tap_bias {n1 nb1 * sub}] {lindex $d 0}]
   set q6 [lmap d [pick tap_bias {n3 nb3 * sub}] {lindex $d 0}]
   set copies [lmap d [pick tap_bias {* iref gnd_dc sub}] {lindex $d 0}]
   set copies [lsearch -all -inline -not -exact $copies XQ1]
   set h5 [expr {[llength $q5] / 2}]
   set h6 [expr {[llength $q6] / 2}]
-  set hc [expr {[llength $copies] / 2}]
   set names [concat Dl XQ2 [lrange $q5 0 [expr {$h5 - 1}]] [lrange $q6 0 [expr {$h6 - 1}]] XQ1 \
-    [lrange $copies 0 [expr {$hc - 1}]] XQ7 [lrange $copies $hc end] [lrange $q6 $h6 end] [lrange $q5 $h5 end] Dr]
+    $copies [lrange $q6 $h6 end] [lrange $q5 $h5 end] Dr]
   set cells {}
   foreach name $names { lappend cells [expr {[string match D? $name] ? "npn13G2_nx1" : [cellof tap_bias $name]}] }
   lassign [npn_row $names $cells 0 0] centres row_end
@@ -656,7 +704,7 @@ proc draw_bias {} {
   set y 4.5
   foreach net $above { set ct($net) $y; set y [expr {$y + 0.6}] }
   set yp [expr {$y + 1.2}]
-  array set bt {iref -4.3 nb1 -4.9 nb3 -5.5 vbdet -6.1}
+  array set bt {iref -4.3 nb1 -4.9 nb3 -5.5}
   set gnd_track -11.0
   set yr -7.2
   foreach net [array names ct] { set span($net) {} }
@@ -715,16 +763,13 @@ proc draw_bias {} {
     set vcaspoint($net) [list $x [expr {($y + $yt) / 2.0}]]
   }
 
-  # joins of the two iref and the two vbdet tracks at the ends of the row
+  # join of the two iref tracks at the end of the row
   set xi -2.0
   set xg -1.0
   vline $xi $ct(iref) $bt(iref) [list $ct(iref) 4 $bt(iref) 4]
   lappend span(iref) $xi; lappend bspan(iref) $xi
   vline $xg 0 $gnd_track [list 0 4 $gnd_track 4]
-  set xv [expr {$row_end + 0.8}]
-  vline $xv $ct(vbdet) $bt(vbdet) [list $ct(vbdet) 4 $bt(vbdet) 4]
-  lappend span(vbdet) $xv; lappend bspan(vbdet) $xv
-  lappend busy $xv $xi
+  lappend busy $xi
 
   # pmos row, gate straps joined within a group; a drain line sits on the drain stripe farthest from
   # the lines that rise from below
@@ -800,7 +845,6 @@ proc draw_bias {} {
 
   pin iref m3 [list [expr {$xi - 0.1}] -1.0 [expr {$xi + 0.1}] 1.0]
   pin gnd_dc m3 [list [expr {$xg - 0.1}] -3.0 [expr {$xg + 0.1}] -2.0]
-  pin vbdet m3 [list [expr {$xv - 0.1}] -1.0 [expr {$xv + 0.1}] 1.0]
   pin vcc m5 [list [expr {$xs - 0.2}] -3.0 [expr {$xs + 0.2}] -2.0]
   lassign $bottom(vb1) x y
   pin vb1 m1 [list [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.1}]]
@@ -1208,7 +1252,7 @@ proc draw_stage2 {} {
 }
 
 # Top level: blocks placed whole, routes between them on TopMetal1 (vertical) and TopMetal2 (horizontal)
-# over the bias, detector and multiplexer, which use neither, and every port labelled in the top cell.
+# over the bias and multiplexer, which use neither, and every port labelled in the top cell.
 proc put {cell x y} {
   global offset
   bx $x $y $x $y
@@ -1244,7 +1288,7 @@ proc draw_core {} {
   set block tap_core
   load tap_core -silent
   put tap_mux 3.0 27.5
-  put tap_det 3.35 79.5
+  put tap_det 104.0 170.5
   put tap_bias 44.0 93.7
   put tap_stage1 18.3 134.4
   put tap_stage2 58.0 151.4
@@ -1260,58 +1304,36 @@ proc draw_core {} {
     up_to 1 6 $xdrop $ys
   }
 
-  # det and dm: out of the detector on Metal4, down a Metal5 pair beside it, into the mux from above
+  # det and dm: Metal5 down from the detector and across over the bias, into the mux from above,
+  # 10 um apart and clear of the top metals, which would double their capacitance
   lassign [bmid tap_mux det] xmd ymd
   lassign [bmid tap_mux dm] xmm ymm
-  set xright [expr {[lindex [bpin tap_det vcc] 1 2] + 14.0}]
-  foreach net {det dm} xm [list $xmd $xmm] xv {36.0 37.0} yc {57.5 56.5} dy {0.4 -0.3} {
+  foreach net {det dm} xm [list $xmd $xmm] yh {85.0 75.0} {
     lassign [bmid tap_det $net] xd yd
-    set yd [expr {$yd + $dy}]
-    up_to 2 4 $xd $yd
-    hwire m4 $yd $xd $xv 0.4
-    up_to 4 5 $xv $yd
-    vwire m5 $xv $yc $yd 0.4
-    up_to 4 5 $xv $yc
-    hwire m4 $yc $xm $xv 0.4
-    up_to 4 5 $xm $yc
-    vwire m5 $xm $ymd $yc 0.4
+    up_to 4 5 $xd $yd
+    vwire m5 $xd $yh $yd 0.4
+    hwire m5 $yh $xm $xd 0.4
+    vwire m5 $xm $ymd $yh 0.4
   }
 
-  # vbdet: bias to the foot of the detector
-  lassign [bmid tap_bias vbdet] xb yb
-  lassign [bmid tap_det vbdet] xd yd
-  set yv 60.2
-  set xd [expr {$xd + 4.0}]
-  up_to 3 6 $xb $yb
-  vwire m6 $xb $yv $yb
-  up_to 6 7 $xb $yv
-  hwire m7 $yv $xd $xb
-  up_to 6 7 $xd $yv
-  vwire m6 $xd $yv $yd
-  up_to 3 6 $xd $yd
-
-  # vcc: mux trunk, detector load bar and bias feed on one TopMetal2 line over the mux
+  # vcc: mux trunk and bias feed on one TopMetal2 line over the mux; the feed goes on up to the
+  # detector's load bar
   set yvcc 56.0
   lassign [bpin tap_mux vcc] layer r
   set xm [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
-  set ym [expr {[lindex $r 3] + 47.0}]
   up_to 2 7 $xm [expr {$yvcc}]
   rect m2 [lindex $r 0] [lindex $r 1] [lindex $r 2] $yvcc
-  lassign [bpin tap_det vcc] layer r
-  set y [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
-  set xv [expr {[lindex $r 0] + 15.0}]
-  rect m3 [lindex $r 0] [expr {$y - 0.4}] [expr {$xv + 0.2}] [expr {$y + 0.4}]
-  up_to 3 6 $xv $y
-  vwire m6 $xv $yvcc $y
-  up_to 6 7 $xv $yvcc
   lassign [bmid tap_bias vcc] xb yb
-  vwire m6 $xb $yvcc [expr {$yb + 6.0}]
+  lassign [bmid tap_det vcc] xv yv
+  vwire m6 $xb $yvcc $yv
   up_to 5 6 $xb [expr {$yb + 6.0}]
   up_to 6 7 $xb $yvcc
+  up_to 4 6 $xb $yv
+  hwire m4 $yv $xb $xv 0.4
   hwire m7 $yvcc $xm $xb
   pin vcc m7 [list [expr {$xm - 1.05}] [expr {$yvcc - 1.05}] [expr {$xm + 1.05}] [expr {$yvcc + 1.05}]]
 
-  # gnd_dc: mux trunk, detector emitter bar and bias on one TopMetal2 line over the detector
+  # gnd_dc: mux trunk, bias and the detector's spine on one TopMetal2 line over the bias
   set ygnd 64.3
   lassign [bpin tap_mux gnd_dc] layer r
   set xg -2.5
@@ -1320,17 +1342,15 @@ proc draw_core {} {
   up_to 2 6 $xg $y
   vwire m6 $xg $y $ygnd
   up_to 6 7 $xg $ygnd
-  # the detector's emitter bar joins the mux trunk's TopMetal1 line, clear of the det_in strap
-  lassign [bpin tap_det gnd_dc] layer r
-  set y [lindex [mid $r] 1]
-  rect m3 [expr {$xg - 0.3}] [expr {$y - 0.3}] [lindex $r 2] [expr {$y + 0.3}]
-  up_to 3 6 $xg $y
-  vwire m6 $xg $ygnd $y
   lassign [bmid tap_bias gnd_dc] xb yb
   up_to 3 6 $xb $yb
   vwire m6 $xb $yb $ygnd
   up_to 6 7 $xb $ygnd
-  hwire m7 $ygnd $xg $xb
+  lassign [bpin tap_det gnd_dc] layer r
+  set xd [lindex [mid $r] 0]
+  vwire m6 $xd $ygnd [lindex $r 3] 1.64
+  up_to 6 7 $xd $ygnd
+  hwire m7 $ygnd $xg [expr {max($xb, $xd)}]
   pin gnd_dc m7 [list [expr {$xg - 1.05}] [expr {$ygnd - 1.05}] [expr {$xg + 1.05}] [expr {$ygnd + 1.05}]]
 
   # vcas1 and vcas2: from the bias divider up to the stages' cascode-base pins

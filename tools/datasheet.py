@@ -339,7 +339,7 @@ rf_in --C_in--+-- Q1/Q2 --c1--[xfmr4t]--b3-- Q3/Q4 --c2--+--C_out--L_out--+-- rf
               |    gnd_s1                     gnd_s2                       | det, dm
              vb1                                                           v
    tap_bias: 100 uA iref, Widlar npn mirror, pmos mirror,       tap_mux: sense mirror to
-   ballasted replicas to vb1 and vb3, vcas1, vcas2, vbdet       (Ic1 + Ic3)/100, 3 hv gates,
+   ballasted replicas to vb1 and vb3, vcas1, vcas2              (Ic1 + Ic3)/100, 3 hv gates,
                                                                 3 level shifters --> test
                                                                    ^ en_sense, en_det, en_dm
                           clk, rst_n, test_en, sel1, sel0 --> tap_ctrl (vdd_dig)

@@ -10,7 +10,6 @@ C {iopin.sym} -200 -560 0 0 {name=p2 lab=vb1}
 C {iopin.sym} -200 -540 0 0 {name=p3 lab=vb3}
 C {iopin.sym} -200 -520 0 0 {name=p4 lab=vcas1}
 C {iopin.sym} -200 -500 0 0 {name=p5 lab=vcas2}
-C {iopin.sym} -200 -480 0 0 {name=p6 lab=vbdet}
 C {iopin.sym} -200 -460 0 0 {name=p7 lab=gnd_dc}
 C {iopin.sym} -200 -440 0 0 {name=p8 lab=sub}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -75,12 +74,6 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l36 lab=pd2}
 C {lab_pin.sym} 1520 -330 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} 1520 -300 0 1 {name=l38 lab=vcc}
 T {15 x M5: stage-2 replica current Ic3/6} 1560 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=M4 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=vbdet}
-C {lab_pin.sym} 1780 -300 0 0 {name=l40 lab=pd}
-C {lab_pin.sym} 1820 -330 0 1 {name=l41 lab=vcc}
-C {lab_pin.sym} 1820 -300 0 1 {name=l42 lab=vcc}
-T {1 x M1: 100 uA detector bias} 1860 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l43 lab=n1}
 C {lab_pin.sym} 1180 0 0 0 {name=l44 lab=nb1}
@@ -126,12 +119,6 @@ C {sg13g2_pr/rppd.sym} 1600 150 0 0 {name=R12 model=rppd w=1e-6 l=1.66e-6 m=1 b=
 C {lab_pin.sym} 1600 120 0 0 {name=l57 lab=n3}
 C {lab_pin.sym} 1600 180 0 0 {name=l58 lab=vb3}
 T {500 ohm ballast to vb3} 1660 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 -30 0 1 {name=l59 lab=vbdet}
-C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=vbdet}
-C {lab_pin.sym} 1820 30 0 1 {name=l61 lab=gnd_dc}
-C {lab_pin.sym} 1820 0 0 1 {name=l62 lab=sub}
-T {detector bias diode, one emitter like Qd} 1860 -20 0 0 0.2 0.2 {}
 T {bias: Widlar npn mirror, pmos mirror, ballasted replicas} -200 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -30 0 1 {name=l210 lab=pd2}

@@ -29,9 +29,6 @@ T {vcas1} -75 34 0 0 0.15 0.15 {}
 L 4 80 -40 100 -40 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=vcas2 dir=inout}
 T {vcas2} 75 -46 0 1 0.15 0.15 {}
-L 4 80 -20 100 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=vbdet dir=inout}
-T {vbdet} 75 -26 0 1 0.15 0.15 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=gnd_dc dir=inout}
 T {gnd_dc} 75 -6 0 1 0.15 0.15 {}

@@ -55,12 +55,10 @@ C {lab_pin.sym} -100 400 0 0 {name=l20 lab=vb1}
 C {lab_pin.sym} -100 420 0 0 {name=l21 lab=vb3}
 C {lab_pin.sym} -100 440 0 0 {name=l22 lab=vcas1}
 C {lab_pin.sym} 100 360 0 1 {name=l23 lab=vcas2}
-C {lab_pin.sym} 100 380 0 1 {name=l24 lab=vbdet}
 C {lab_pin.sym} 100 400 0 1 {name=l25 lab=gnd_dc}
 C {lab_pin.sym} 100 420 0 1 {name=l26 lab=sub}
 C {tap_det.sym} 500 400 0 0 {name=x4}
 C {lab_pin.sym} 400 370 0 0 {name=l27 lab=det_in}
-C {lab_pin.sym} 400 390 0 0 {name=l28 lab=vbdet}
 C {lab_pin.sym} 400 410 0 0 {name=l29 lab=vcc}
 C {lab_pin.sym} 600 370 0 1 {name=l30 lab=det}
 C {lab_pin.sym} 600 390 0 1 {name=l31 lab=dm}

@@ -15,9 +15,6 @@ L 4 80 -50 80 50 {}
 L 4 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=det_in dir=in}
 T {det_in} -75 -36 0 0 0.2 0.2 {}
-L 4 -100 -10 -80 -10 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vbdet dir=in}
-T {vbdet} -75 -16 0 0 0.2 0.2 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vcc dir=inout}
 T {vcc} -75 4 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-testpath: tap_det and tap_mux with sense devices, the vbdet diode and the tester at the test pin
+testpath: tap_det and tap_mux with sense devices and the tester at the test pin
 
 .param rf_amp = 60m
 .param rf_on = 0
@@ -12,10 +12,6 @@ testpath: tap_det and tap_mux with sense devices, the vbdet diode and the tester
 * supplies
 Vvcc vcc 0 {vdd}
 Vdig vdd_dig 0 {vdd_dig}
-
-* detector bias as tap_bias makes it
-Ibias vcc vbdet 100u
-Xref vbdet vbdet 0 0 npn13G2 Nx=1
 
 * sense devices near 0.75 mA, set unequal so that a swapped mirror weight shows
 Is1 vcc bs1 0.7m
@@ -32,7 +28,7 @@ Vrf rf_src 0 sin(0 {2*rf_amp*rf_on} 60G {t_rf} 0)
 Rrf rf_src det_in 50
 Rload det_in 0 50
 
-Xdet det_in vbdet vcc det dm 0 0 tap_det
+Xdet det_in vcc det dm 0 0 tap_det
 Xmux vcc vdd_dig sense1 sense2 det dm en_sense en_det en_dm test 0 0 tap_mux
 
 * enables at vdd_dig through 1 kohm with 50 ps edges

@@ -17,7 +17,7 @@ rf_in --C_in--+-- Q1/Q2 --c1--[xfmr4t]--b3-- Q3/Q4 --c2--+--C_out--L_out--+-- rf
               |    gnd_s1                     gnd_s2                       | det, dm
              vb1                                                           v
       tap_bias: 100 uA iref, Widlar npn mirror, pmos mirror,          tap_mux: sense mirror,
-      ballasted replicas to vb1 and vb3, vcas1, vcas2, vbdet          3 hv gates, 3 level shifters --> test
+      ballasted replicas to vb1 and vb3, vcas1, vcas2                 3 hv gates, 3 level shifters --> test
 ```
 
 The design and its budgets are described in `doc/design_review.rst` (the review cases and the
@@ -33,7 +33,7 @@ fix, and the CPU time of each bench).
 | `tap_stage1` | xschem | Q1 of six one-emitter units and Q2 of 6 emitters at 4.5 mA, series C_in, one-unit sense device; its emitters reach the 22 pH degeneration inductor outside the core through pin e1 |
 | `tap_stage2` | xschem | Q3 of twelve one-emitter units, each on an 82 ohm emitter rppd, and Q4 of two 6-emitter devices at 9 mA; series C_out; base stopper and local bypass at Q4; one-unit sense device |
 | `tap_bias` | xschem | 100 uA reference, Widlar npn mirror for stage 1 (current rising with temperature), a plain copy of the reference for stage 2, pmos mirrors, ballasted two-unit replicas |
-| `tap_det` | xschem | Qd and its dummy Qdm, cap_cmim divider, rppd loads, 500 MHz output pole |
+| `tap_det` | xschem | Qd and its dummy Qdm, four one-emitter units each, and their bias diode Qb of four units, fed from vcc through an rppd matched to the loads, so that det rests a fixed fraction of vcc above the base; cap_cmim divider, rppd loads, output pole near 410 MHz |
 | `tap_mux` | xschem | sense mirror to (Ic1 + Ic3)/100, three hv transmission gates, three level shifters |
 | `tap_core` | xschem, Magic layout (`layout/`) | the five blocks above, drawn as one cell, with every port a pin on metal |
 | `tap_amp` | SPICE (`spice/tap_amp.spice`) | tap_core, every inductor, every decap and the ground-return network, with the interstage open at b3 so that the model can measure each stage |
