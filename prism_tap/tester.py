@@ -8,10 +8,9 @@ import numpy as np
 # Effective coupling from rf_out to an ideal square-law junction, that is the cap divider's
 # ratio times what Qd's emitter resistance and base input leave of it. It is the
 # effective_coupling that the infer testbench printed at tt, nominal, on the drawn and
-# extracted core of commit 3c2c402 (signoff sim signoff/prism_tap.toml infer --corner tt).
-# The schematic of the same detector gave 0.1576, because extraction adds capacitance at
-# Qd's base.
-COUPLING_RATIO = 0.1493
+# extracted core of commit bfbf75c, before the floorplan (signoff sim signoff/prism_tap.toml
+# infer --corner tt).
+COUPLING_RATIO = 0.14903
 LOAD_OHMS = 50.0
 
 BOLTZMANN = 1.380649e-23

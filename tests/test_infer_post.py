@@ -34,14 +34,14 @@ def figure(stdout, name, decimals=4):
 
 def test_good_log(tmp_path):
     # Drops 0.5, 0.55, 0.53174169 and 0.55 V give I0(u) = 1.06348338, so u = 0.5.
-    # VT(27 C) = 25.8649 mV, v_base = 12.9325 mV, v_out = 86.621 mV,
-    # P_out = 75.031 uW = -11.2476 dBm, gain 23.7524 dB against S21 of 21.5 dB.
+    # VT(27 C) = 25.8649 mV, v_base = 12.9325 mV, v_out = 86.778 mV,
+    # P_out = 75.303 uW = -11.2318 dBm, gain 23.7682 dB against S21 of 21.5 dB.
     # S21 gives v_out = 66.834 mV, so the coupling that matches it is 12.9325 / 66.834.
     # A dm shift of 10 uV moves u to 0.500075, 0.0013 dB.
     result = run_case("infer_good.log", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "inferred_gain_db") == pytest.approx(23.7524, abs=2e-4)
-    assert figure(result.stdout, "gain_error_db") == pytest.approx(2.2524, abs=2e-4)
+    assert figure(result.stdout, "inferred_gain_db") == pytest.approx(23.7682, abs=2e-4)
+    assert figure(result.stdout, "gain_error_db") == pytest.approx(2.2682, abs=2e-4)
     assert figure(result.stdout, "effective_coupling", 5) == pytest.approx(0.19350, abs=2e-5)
     assert figure(result.stdout, "dm_tone_db") == pytest.approx(0.0013, abs=1e-4)
 

@@ -11,7 +11,7 @@ from prism_tap.tester import COUPLING_RATIO, ReadingError, bessel_argument, infe
 BOLTZMANN = 1.380649e-23
 ELECTRON_CHARGE = 1.602176634e-19
 
-LOAD_DROP_V = 0.9  # R * Id0, 4.5 kohm at 200 uA
+LOAD_DROP_V = 0.73  # R * Id0, 4.8 kohm at about 150 uA
 NAMES = ("vcc", "temp_c", "pin_dbm", "det_off_v", "dm_off_v", "det_on_v", "dm_on_v")
 
 
@@ -43,10 +43,10 @@ def test_known_gain(gain_db, temp_c):
 
 
 def test_hand_computed_gain():
-    # I0(1) = 1.266065878, VT(27 C) = 25.8649 mV, v_out = 173.241 mV, P_out = -5.2270 dBm
+    # I0(1) = 1.266065878, VT(27 C) = 25.8649 mV, v_out = 173.555 mV, P_out = -5.2112 dBm
     readings = {"vcc": 2.0, "temp_c": 27.0, "pin_dbm": -35.0,
                 "det_off_v": 1.5, "dm_off_v": 1.6, "det_on_v": 2.0 - 0.5 * 1.266065878, "dm_on_v": 1.6}
-    assert infer_gain_db(**readings) == pytest.approx(29.7730, abs=0.001)
+    assert infer_gain_db(**readings) == pytest.approx(29.7888, abs=0.001)
 
 
 def test_text_readings():
