@@ -1,4 +1,4 @@
-prism-tap passives: inductor models and decap at 60 GHz
+prism-tap passives: inductor models at 60 GHz
 .include spice/ind4t.spice
 .include spice/xfmr4t.spice
 .include spice/tap_amp.spice
@@ -18,9 +18,6 @@ xxfmr_p pp 0 ps 0 0 0 xfmr4t lp={l_p_value} ls={l_s_value} k={k_is_value}
 isec 0 ss dc 0 ac 1
 xxfmr_s sp 0 ss 0 0 0 xfmr4t lp={l_p_value} ls={l_s_value} k={k_is_value}
 
-* decap
-vdecap top 0 dc 0 ac 1
-xdecap top 0 tap_decap
 
 .control
 set num_threads=1
@@ -52,11 +49,5 @@ meas ac ls_xfmr_ph find lsec at=60e9
 meas ac q_xfmr_s find qsec at=60e9
 meas ac k_xfmr find kx at=60e9
 
-let zdecap = -1/i(vdecap)
-let xd = imag(zdecap)
-let fghz = frequency/1e9
-let cpf = -1/(w*xd)*1e12
-meas ac decap_srf_ghz find fghz when xd=0 cross=1
-meas ac decap_c_pf find cpf at=1e9
 .endc
 .end

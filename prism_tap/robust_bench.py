@@ -1,6 +1,7 @@
 """The robust bench: Rollett K and |Delta| with every strap estimate and the supply feed varied."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -114,9 +115,12 @@ def worst(log, expected):
             continue
         case, k_text, delta_text = match.groups()
         try:
-            seen[case] = (float(k_text), float(delta_text))
+            values = (float(k_text), float(delta_text))
         except ValueError:
             raise BenchError(f"case {case}: cannot read k = {k_text} delta = {delta_text}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"case {case}: k = {k_text} delta = {delta_text} is not finite")
+        seen[case] = values
     missing = [case for case in expected if case not in seen]
     if missing:
         raise BenchError(f"no result for {len(missing)} cases, the first {missing[0]}")

@@ -23,9 +23,8 @@ PARAMETERS = [
     ("l_p_value", "param", 60e-12, 300e-12),
     ("l_s_value", "param", 30e-12, 200e-12),
     ("k_is_value", "param", 0.30, 0.50),
-    ("l_c2_value", "param", 15e-12, 80e-12),
-    ("l_out_value", "param", 15e-12, 200e-12),
-    ("l_e1_value", "param", 2e-12, 60e-12),
+    ("l_c2_value", "param", 15e-12, 160e-12),
+    ("l_out_value", "param", 15e-12, 250e-12),
     ("tap_stage1.C1", "side", 4e-6, 14e-6),
     ("tap_stage1.R1", "length", 1e-6, 40e-6),
     ("tap_stage2.C1", "side", 6e-6, 20e-6),
@@ -52,8 +51,10 @@ COMMON = """{header}
 .include {root}/spice/xfmr4t.spice
 {network}
 {prism_tap}
+.param feed_l = 0.5n
 vsup sup 0 {{vdd}}
-rsup sup vcc 0.2
+rsup sup feed 0.2
+lfeed feed vcc {{feed_l}}
 vdig dig 0 {{vdd_dig}}
 rdig dig vdd_dig 1
 iref sup iref 100u
@@ -66,15 +67,16 @@ ren3 en en_dm 1k
 """
 
 SP_DECK = """prism-tap network search: S-parameters, then node gains at 60 GHz
-{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
+{common}xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
 v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+v2 rf_out gnd_o dc 0 ac 0 portnum 2 z0 50
 .control
 sp lin 120 1e9 120e9
 let s21db = db(S_2_1)
 let s11db = db(S_1_1)
 let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(S_1_1*S_2_2 - S_1_2*S_2_1)^2)/(2*mag(S_1_2*S_2_1))
 meas sp k_min min rollett from=1e9 to=120e9
+{scaled}
 sp lin 15 57e9 64e9
 let s21db = db(S_2_1)
 let s11db = db(S_1_1)
@@ -84,19 +86,19 @@ meas sp s21_lo min s21db from=57e9 to=64e9
 meas sp s11_max max s11db from=57e9 to=64e9
 * v1 is a port of 50 ohm driven with 1 V, so the node gains are over the source amplitude
 ac lin 1 60e9 60e9
-let c1_gain = mag(v(xdut.xamp.c1))
-let c2_ratio = mag(v(xdut.xamp.c2))/mag(v(rf_out))
+let c1_gain = mag(v(xdut.xamp.core_c1))
+let c2_ratio = mag(v(xdut.xamp.core_c2) - v(gnd_o))/mag(v(rf_out) - v(gnd_o))
 print c1_gain c2_ratio
 .endc
 .end
 """
 
 NOISE_DECK = """prism-tap network search: noise figure at 60 GHz
-{common}xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
+{common}xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 temp=16.85
-rload rf_out 0 50 noisy=0
-.noise v(rf_out) vsrc lin 1 60e9 60e9
+rload rf_out gnd_o 50 noisy=0
+.noise v(rf_out,gnd_o) vsrc lin 1 60e9 60e9
 .control
 run
 setplot noise1
@@ -163,12 +165,29 @@ def network_text(values):
 
 
 CORE = ROOT / "build/xschem/tap_core.spice"
+FRAME = ROOT / "build/xschem/tap_frame.spice"
+
+sys.path.insert(0, str(ROOT))
+from prism_tap.robust_bench import read_straps  # noqa: E402
+
+
+def scaled_k():
+    """Control lines that measure K with every strap estimate at half and at one and a half times."""
+    straps = read_straps((ROOT / "spice/straps.inc").read_text(), (ROOT / "spice/routes.inc").read_text())
+    lines = []
+    for scale, name in ((0.5, "k_low"), (1.5, "k_high")):
+        lines += [f"alterparam {p}={v * scale:.6g}" for p, (v, _) in straps.items()]
+        lines += ["reset", "sp lin 120 1e9 120e9",
+                  "let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(S_1_1*S_2_2 - S_1_2*S_2_1)^2)"
+                  "/(2*mag(S_1_2*S_2_1))", f"meas sp {name} min rollett from=1e9 to=120e9"]
+    lines += [f"alterparam {p}={v:.6g}" for p, (v, _) in straps.items()]
+    return "\n".join(lines + ["reset"])
 
 
 def cells_text(values):
     """The built netlists with the searched cap sides and resistor lengths put in."""
     text = ""
-    for path in (CORE, ROOT / "build/xschem/tap_decap.spice"):
+    for path in (CORE, FRAME):
         if not path.exists():
             sys.exit(f"size_network: {path} missing, run make netlist")
         text += path.read_text()
@@ -213,12 +232,15 @@ def evaluate(values, tag, jobs):
     table = corners()
     cells = cells_text(values)
     prism = (ROOT / "spice/tap_amp.spice").read_text().replace(".include spice/network.inc", "")
-    prism = prism.replace(".include spice/routes.inc", f".include {ROOT}/spice/routes.inc")
+    for name in ("routes.inc", "straps.inc", "strap_net.inc"):
+        prism = prism.replace(f".include spice/{name}", f".include {ROOT}/spice/{name}")
     prism += (ROOT / "spice/prism_tap_rf.spice").read_text()
     parts = dict(cells=cells, root=ROOT, network=network_text(values), prism_tap=prism)
 
+    scaled = scaled_k()
+
     def deck(template, corner):
-        return template.format(common=COMMON.format(header=header(corner), **parts))
+        return template.format(common=COMMON.format(header=header(corner), **parts), scaled=scaled)
 
     work = [(name, deck(SP_DECK, corner), WORK / tag / name) for name, corner in table.items()]
     work.append(("noise", deck(NOISE_DECK, table["slow_hot"]), WORK / tag / "noise"))
@@ -240,6 +262,8 @@ def cost(results):
         short.append(results[n]["ripple"] - t["ripple_db"])
         short.append(results[n]["s11_max"] - t["s11_db"])
         short.append(4 * (t["k_min"] - results[n]["k_min"]))
+        short.append(4 * (t["k_min"] - results[n]["k_low"]))
+        short.append(4 * (t["k_min"] - results[n]["k_high"]))
     short.append(2 * (results["noise"]["nf_db"] - t["nf_db"]))
     short.append(results["fast_cold"]["c1_gain"] - t["c1_gain"])
     short.append(4 * (max(results[n]["c2_ratio"] for n in corner_names) - t["c2_ratio"]))
@@ -321,17 +345,19 @@ def report(values, results):
 
 
 def main():
-    global CORE
+    global CORE, FRAME
     parser = argparse.ArgumentParser()
     parser.add_argument("--iterations", type=int, default=150, help="Nelder-Mead steps")
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--check", action="store_true", help="evaluate the present values only")
     parser.add_argument("--core", type=Path, default=CORE, help="tap_core netlist, schematic or extracted")
+    parser.add_argument("--frame", type=Path, default=FRAME, help="tap_frame netlist, schematic or extracted")
     parser.add_argument("--inductors-only", action="store_true",
                         help="search the inductor models alone, with the drawn core as it is")
     parser.add_argument("--no-write", action="store_true", help="print the result only")
     args = parser.parse_args()
     CORE = args.core
+    FRAME = args.frame
     if args.inductors_only:
         SEARCHED.difference_update(n for n, kind, _, _ in PARAMETERS if kind != "param")
 
