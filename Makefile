@@ -98,3 +98,19 @@ logic-bench:
 
 flow:
 	python3 tools/flow_bench.py
+
+# Large-signal sweep of the whole amplifier on the transistors, with the model's P1dB and IIP3
+# beside it, at each corner of CORNERS. It is too long for CI, so its configuration lives in
+# benches/sweep and not in signoff/. make -j2 sweep runs two corners at once.
+.PHONY: sweep FORCE
+CORNERS ?= tt slow_hot slow_cold fast_cold
+
+sweep: $(CORNERS:%=build/sweep/%.json)
+	python3 -m prism_tap.sweep_bench --table $(CORNERS)
+
+build/sweep/%.json: $(NETLISTS) build/extracted/tap_core_merged.spice build/layout/routes.inc FORCE
+	@rm -f $@
+	signoff sim benches/sweep/sweep.toml sweep --corner $* --out build/sweep/$*
+	@test -s $@ || { echo "sweep: no result at $*"; exit 1; }
+
+FORCE:

@@ -58,14 +58,18 @@ def test_deck_starts_with_its_title_then_the_includes(tmp_path):
 
 
 def test_every_deck_has_a_title_and_takes_the_parameters_it_is_given():
-    given = {"tone": {"drive_v", "tone_hz"}, "noise": {"source_r", "source_l", "source_c"}, "sp": set()}
+    source = {"source_r", "source_l", "source_c"}
+    load = {"load_r", "load_l", "load_c"}
+    two = {"drive_v", "tone1_hz", "tone2_hz"}
+    given = {"stage1_tone": {"drive_v", "tone_hz"} | load, "stage2_tone": {"drive_v", "tone_hz"},
+             "stage1_two_tone": two | load, "stage2_two_tone": two, "noise": source, "sp": set()}
     for path in sorted(DECKS.glob("*.sp")):
         text = path.read_text()
         title = text.splitlines()[0]
         assert title.startswith("prism-tap model: "), path.name
         assert text.rstrip().endswith(".end"), path.name
         used = set(re.findall(r"\{(\w+)\}", text))
-        assert used == given[path.stem.split("_")[-1]], path.name
+        assert used == given.get(path.stem, given.get(path.stem.split("_")[-1])), path.name
 
 
 @pytest.mark.parametrize("reactance", [50.0, 0.0, -50.0])
@@ -73,6 +77,20 @@ def test_noise_source_reactance(reactance):
     values = bench.noise_source(50.0, reactance)
     ys = networks.source_admittance(bench.TONE_HZ, 50.0, values["source_l"], values["source_c"], bench.RETURN_H)
     assert 1 / ys == pytest.approx(50.0 + 1j * reactance, abs=0.05)
+
+
+@pytest.mark.parametrize("impedance", [10.3 - 27.1j, 6.6 + 20.5j])
+def test_neighbour_impedance_as_series_elements(impedance):
+    values = bench.series_elements(impedance, "load")
+    omega = 2 * np.pi * bench.TONE_HZ
+    series = values["load_r"] + 1j * omega * values["load_l"] + 1 / (1j * omega * values["load_c"])
+    assert series == pytest.approx(impedance, abs=0.01)
+
+
+@pytest.mark.parametrize("impedance", [-2.0 + 20j, 0.0 - 5j, complex(np.nan, 1.0)])
+def test_neighbour_impedance_without_a_resistance_fails(impedance):
+    with pytest.raises(ResultError):
+        bench.series_elements(impedance, "source")
 
 
 def test_short_transient_fails(tmp_path):

@@ -61,6 +61,17 @@ def test_voltage_transfer_and_input_impedance():
         assert networks.input_impedance(network, load)[index] == pytest.approx((a * load + b) / (c * load + d), rel=1e-9)
 
 
+def test_output_impedance():
+    network = network_of(first_abcd)
+    source = 30 + 10j
+    for index, f in enumerate(FREQUENCY):
+        (a, b), (c, d) = first_abcd(f)
+        # looking back into port 2 with the source at port 1: (D Zs + B) / (C Zs + A)
+        expected = (d * source + b) / (c * source + a)
+        assert networks.output_impedance(network, source)[index] == pytest.approx(expected, rel=1e-9)
+        assert networks.output_impedance(network)[index] != pytest.approx(expected, rel=1e-3)
+
+
 # noise
 
 def matched(gain, frequency):

@@ -779,11 +779,11 @@ def caveats_section(run):
     return f"""\
 {heading("Not run, and estimated", "-")}
 
-The model compresses less than the transistors, because stage 1's tone runs are loaded by the
-50 ohm port and not by stage 2's input. The design notes (doc/design_notes.rst, "Model
-compression against the transistors") estimate, without a run, that the model's input P1dB is
-optimistic by up to 1 dB. The table of the model beside the transistors gives both gain drops
-at {COMPRESS_DBM:g} dBm.
+The input P1dB and IIP3 rows are the model's. The model was held against a transistor sweep of
+the extracted core at every corner (nine tone levels and two two-tone levels), which is too long
+for CI and is not part of this run. Its results are in the design notes ("Model optimistic under
+large signal"). The table of the model beside the transistors gives both gain drops at
+{COMPRESS_DBM:g} dBm.
 
 Magic extracts capacitance only. The inductance of the routes inside tap_core is not extracted
 but estimated from the drawn length of each RF, emitter and ground-tap route (design notes,

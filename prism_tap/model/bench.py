@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from prism_tap import large_signal
 from prism_tap.model import compression, detector, networks
 from prism_tap.ngspice import RunError, Runner
 from prism_tap.model.networks import ResultError
@@ -28,7 +29,7 @@ NO_CAPACITOR_F = 1e-9
 RETURN_H = 1e-6
 
 # Drive levels, as the output power that the linear cascade would give. Stage 1 is driven at
-# the input levels that reach them, and stage 2 with the b3 amplitudes of the linear cascade at
+# the input levels that reach them, and stage 2 with the drive EMFs of the linear cascade at
 # those levels, so both fits cover the same compression at every corner (-35 to -13 dBm in at
 # tt). Four levels fix the four coefficients of each stage's fit, and a fifth would put the
 # slow_cold run past its 3 CPU minutes.
@@ -36,9 +37,16 @@ LINEAR_OUTPUT_DBM = (-16.0, -3.0, 3.0, 6.0)
 CURVE_DBM = (-40.0, -10.0)
 CURVE_STEP_DB = 0.5
 
+# Two tones 1 GHz apart, each at the available power of the transistor sweep's lowest
+# two-tone level. The least-squares fit separates products 1 GHz apart over 1 ns, which read
+# within 2% of a 2 ns window on the same runs, so the runs stop at 1.5 ns.
+TWO_TONE_HZ = (59.5e9, 60.5e9)
+TWO_TONE_DBM = -34.0
+TWO_TONE_WINDOW_S = 1e-9
+
 # Probes of the tone runs. The detector's are named as in the extracted core.
 STAGE1_NODES = ("v(src)", "v(rf_in)", "v(b3_is)", "v(gnd_s2)")
-STAGE2_NODES = ("v(src)", "v(b3)", "v(gnd_s2)", "v(rf_out)", "v(vcc)", "v(xdut.xcore.x4_bd)",
+STAGE2_NODES = ("v(src)", "v(b3_is)", "v(b3)", "v(gnd_s2)", "v(rf_out)", "v(vcc)", "v(xdut.xcore.x4_bd)",
                 "v(xdut.gnd_dc)", "v(xdut.xcore.det)", "v(xdut.xcore.dm)")
 READOUT = {"vcc": "v(vcc)", "det": "v(xdut.xcore.det)", "dm": "v(xdut.xcore.dm)"}
 DETECTOR_NODES = ("det", "dm", "x4_bd")
@@ -79,12 +87,19 @@ def sparameters(runner):
     return blocks
 
 
-def noise_source(resistance, reactance):
-    """Series L or C for the reactance at the tone; 1 nF stands for no capacitor."""
+def series_elements(impedance, prefix):
+    """Series R, and L or C for the reactance at the tone; 1 nF stands for no capacitor."""
+    impedance = complex(impedance)
+    if not (np.isfinite(impedance.real) and np.isfinite(impedance.imag)) or impedance.real <= 0:
+        raise ResultError(f"{prefix}: {impedance:.4g} ohm has no positive, finite resistance")
     omega = 2 * np.pi * TONE_HZ
-    inductance = reactance / omega if reactance > 0 else 0.0
-    capacitance = 1 / (omega * -reactance) if reactance < 0 else NO_CAPACITOR_F
-    return {"source_r": float(resistance), "source_l": inductance, "source_c": capacitance}
+    inductance = impedance.imag / omega if impedance.imag > 0 else 0.0
+    capacitance = 1 / (omega * -impedance.imag) if impedance.imag < 0 else NO_CAPACITOR_F
+    return {f"{prefix}_r": impedance.real, f"{prefix}_l": inductance, f"{prefix}_c": capacitance}
+
+
+def noise_source(resistance, reactance):
+    return series_elements(complex(resistance, reactance), "source")
 
 
 def noise_factors(runner, name, body, split, sources):
@@ -123,11 +138,12 @@ def fundamental(table, wave):
     return compression.phasor(time, wave, TONE_HZ, time[-1])
 
 
-def stage1_tones(runner, levels):
+def stage1_tones(runner, levels, load):
     points = []
     for index, level in enumerate(levels):
-        data = block_run(runner, f"stage1_tone{index}", "stage1_tone.sp", "tone.txt",
-                          parameters={"drive_v": float(compression.emf_of_dbm(level)), "tone_hz": TONE_HZ})
+        parameters = {"drive_v": float(compression.emf_of_dbm(level)), "tone_hz": TONE_HZ,
+                      **series_elements(load, "load")}
+        data = block_run(runner, f"stage1_tone{index}", "stage1_tone.sp", "tone.txt", parameters=parameters)
         table = read_tone(data, STAGE1_NODES)
         out_wave = table["v(b3_is)"] - table["v(gnd_s2)"]
         emf = fundamental(table, table["v(src)"])
@@ -163,57 +179,86 @@ def stage2_tones(runner, levels, drives):
         ratio = detector.readout_ratio(rest, readout(table, stop))
         ratio_early = detector.readout_ratio(rest, readout(table, stop - compression.CYCLES / TONE_HZ))
 
+        emf = fundamental(table, table["v(src)"] - table["v(b3_is)"])
         points.append({
-            "level_dbm": level, "emf_v": abs(fundamental(table, table["v(src)"] - ground)), "in_v": abs(b3),
-            "out_v": abs(out), "gain": out / b3,
+            "level_dbm": level, "emf_v": abs(emf), "in_v": abs(b3), "out_v": abs(out), "gain": out / emf,
             "settle_db": compression.settling_db(table["time"], table["v(rf_out)"], TONE_HZ),
             "base_v": abs(base), "ratio": ratio, "ratio_settle_pct": 100 * (ratio - ratio_early) / (ratio - 1),
         })
     return points
 
 
+def two_tone_products(runner, stage2_input, source_to_drive):
+    """Each stage's third-order coefficients (lower, upper) from one two-tone run."""
+    frequencies = large_signal.two_tone_frequencies(*TWO_TONE_HZ)
+    emf = float(compression.emf_of_dbm(TWO_TONE_DBM))
+    runs = (("stage1", emf, series_elements(stage2_input, "load"), ("v(src)", "v(b3_is)", "v(gnd_s2)")),
+            ("stage2", abs(source_to_drive) * emf, {}, ("v(src)", "v(b3_is)", "v(rf_out)")))
+    products = {}
+    for name, drive, load, nodes in runs:
+        parameters = {"drive_v": drive, "tone1_hz": TWO_TONE_HZ[0], "tone2_hz": TWO_TONE_HZ[1], **load}
+        data = block_run(runner, f"{name}_two_tone", f"{name}_two_tone.sp", "tone.txt", parameters=parameters)
+        table = networks.read_table(data, nodes)
+        time = table["time"]
+        if name == "stage1":
+            drive_wave, output_wave = table["v(src)"], table["v(b3_is)"] - table["v(gnd_s2)"]
+        else:
+            drive_wave, output_wave = table["v(src)"] - table["v(b3_is)"], table["v(rf_out)"]
+        amplitudes = [large_signal.tone_amplitudes(time, wave, frequencies, time[-1], TWO_TONE_WINDOW_S)
+                      for wave in (drive_wave, output_wave)]
+        products[name] = large_signal.third_order_coefficients(amplitudes[0][:2], amplitudes[1][:4])
+    return products
+
+
 # the model
+
+def interstage(blocks):
+    """Stage 1's output impedance and stage 2's input impedance at the tone, each against 50 ohm."""
+    index = networks.at(blocks["stage1"], TONE_HZ)
+    return (complex(networks.output_impedance(blocks["stage1"])[index]),
+            complex(networks.input_impedance(blocks["stage2"])[index]))
+
 
 def linear_cascade(blocks):
     """The model's S-parameters, and its linear voltage transfers at the tone.
 
-    source_to_b3 runs from the source EMF to b3 with stage 2's input as stage 1's load, and
-    b3_to_out from b3 to rf_out into 50 ohm.
+    source_to_drive runs from the source EMF to stage 1's open-circuit voltage at the
+    interstage, which drives stage 2 through stage 1's output impedance, and drive_to_out from
+    there to rf_out into 50 ohm.
     """
     index = networks.at(blocks["stage1"], TONE_HZ)
     model = networks.cascade(blocks["stage1"], blocks["stage2"])
-    stage2_input = networks.input_impedance(blocks["stage2"])[index]
+    stage1_output, stage2_input = interstage(blocks)
     source_to_b3 = (1 + model.s[index, 0, 0]) / 2 * networks.voltage_transfer(blocks["stage1"], stage2_input)[index]
     b3_to_out = networks.voltage_transfer(blocks["stage2"])[index]
-    return model, complex(source_to_b3), complex(b3_to_out)
+    divider = stage2_input / (stage1_output + stage2_input)
+    return model, complex(source_to_b3 / divider), complex(b3_to_out * divider)
 
 
 def drive_levels(blocks):
-    """Input levels in dBm, and the source EMFs that give stage 2 the cascade's linear b3 at each."""
-    index = networks.at(blocks["stage2"], TONE_HZ)
-    model, source_to_b3, _ = linear_cascade(blocks)
+    """Input levels in dBm, and stage 2's drive EMFs that the linear cascade gives at each."""
+    model, source_to_drive, _ = linear_cascade(blocks)
     levels = [level - networks.s21_db(model, TONE_HZ) for level in LINEAR_OUTPUT_DBM]
-    b3 = abs(source_to_b3) * compression.emf_of_dbm(np.array(levels))
-    return levels, (2 * b3 / abs(1 + blocks["stage2"].s[index, 0, 0])).tolist()
+    return levels, (abs(source_to_drive) * compression.emf_of_dbm(np.array(levels))).tolist()
 
 
 def build(blocks, stage1_points, stage2_points):
-    """The cascade, with stage 1 against the source EMF and stage 2 against the voltage at b3.
+    """The cascade, with stage 1 against the source EMF and stage 2 against its drive EMF.
 
-    Stage 1 sees the same 50 ohm source in its own runs as in the cascade, so its curve against
-    the EMF keeps the rise of the rf_in voltage under drive (0.16 dB at -13 dBm at tt, as its
-    input impedance moves) that a curve against v(rf_in) through the linear match would lose.
+    Stage 1 is loaded by stage 2's linear input impedance at the tone. Stage 2 is driven in
+    series with the interstage, behind stage 1's own output impedance, so its base pulls its
+    drive down under a large tone and moves vb3 as it does in the amplifier. A fit against
+    v(b3) from a 50 ohm source left both out.
     """
-    model, source_to_b3, b3_to_out = linear_cascade(blocks)
+    model, source_to_drive, drive_to_out = linear_cascade(blocks)
     stage1 = compression.StageFit.fit([p["emf_v"] for p in stage1_points], [p["gain"] for p in stage1_points])
-    stage2 = compression.StageFit.fit([p["in_v"] for p in stage2_points], [p["gain"] for p in stage2_points])
-    return model, compression.Cascade(stage1, stage2, source_to_b3, b3_to_out)
+    stage2 = compression.StageFit.fit([p["emf_v"] for p in stage2_points], [p["gain"] for p in stage2_points])
+    return model, compression.Cascade(stage1, stage2, source_to_drive, drive_to_out)
 
 
-def figures(blocks, noise, stage1_points, stage2_points, temp_c):
+def figures(blocks, noise, stage1_points, stage2_points, products, temp_c):
     model, cascade = build(blocks, stage1_points, stage2_points)
     amp = blocks["amp"]
-    index = networks.at(model, TONE_HZ)
 
     # small signal
     s21_model = networks.s21_db(model, TONE_HZ)
@@ -240,16 +285,22 @@ def figures(blocks, noise, stage1_points, stage2_points, temp_c):
 
     # compression
     ip1db = cascade.ip1db_dbm()
+    iip3, iip3_sides = cascade.two_tone_iip3_dbm(products["stage1"], products["stage2"])
     drops = cascade.stage_drops_db(compression.emf_of_dbm(ip1db))
     # The tones' own small-signal gain against the S-parameters. Gear at 0.4 ps reads stage 1
     # about 0.07 dB high, and the fits are taken relative to it, so only compression enters.
+    stage1_output, stage2_input = interstage(blocks)
+    divider = stage2_input / (stage1_output + stage2_input)
     tone_against_sp = [
-        networks.db20(2 * cascade.stage1.g1 / blocks["stage1"].s[index, 1, 0]),
-        networks.db20(cascade.stage2.g1 / cascade.b3_to_out),
+        networks.db20(cascade.stage1.g1 / (cascade.source_to_drive * divider)),
+        networks.db20(cascade.stage2.g1 / cascade.drive_to_out),
     ]
     values.update({
         "ip1db_dbm": ip1db,
-        "iip3_dbm": cascade.iip3_dbm(),
+        "iip3_dbm": iip3,
+        "iip3_lower_dbm": iip3_sides[0],
+        "iip3_upper_dbm": iip3_sides[1],
+        "iip3_single_tone_dbm": cascade.iip3_dbm(),
         "gain_drop_22_db": cascade.gain_drop_db(-22.0),
         "am_pm_22_deg": cascade.am_pm_deg(-22.0),
         "p1db_stage1_drop_db": drops[0],
@@ -309,7 +360,7 @@ def datasheet(model, amp, noise_hz, nf_model, nf_amp, cascade, stage1_points, st
                 "drop_db": float(-networks.db20(p["gain"] / stage1_gain)),
             } for p in stage1_points],
             "stage2": [{
-                "cascade_dbm": p["level_dbm"], "b3_v": p["in_v"], "out_v": p["out_v"],
+                "cascade_dbm": p["level_dbm"], "drive_v": p["emf_v"], "b3_v": p["in_v"], "out_v": p["out_v"],
                 "out_dbm": float(compression.dbm_of_peak(p["out_v"])),
                 "drop_db": float(-networks.db20(p["gain"] / stage2_gain)),
             } for p in stage2_points],
@@ -317,7 +368,7 @@ def datasheet(model, amp, noise_hz, nf_model, nf_amp, cascade, stage1_points, st
             "fits": {
                 name: {**{key: [value.real, value.imag] for key, value in
                           (("g1", fit.g1), ("c3", fit.c3), ("c5", fit.c5), ("c7", fit.c7))}, "top_v": fit.top}
-                for name, fit in (("stage1_emf", cascade.stage1), ("stage2_b3", cascade.stage2))
+                for name, fit in (("stage1_emf", cascade.stage1), ("stage2_drive", cascade.stage2))
             },
         },
         "detector": detector.transfer([p["out_v"] for p in stage2_points], [p["base_v"] for p in stage2_points],
@@ -332,6 +383,46 @@ def environment_value(name):
     return value
 
 
+def simulate(runner, temp_c):
+    """Every block run of the model at the corner, then its figures and datasheet curves."""
+    folder = runner.folder
+
+    # S-parameters, then the noise parameters of each stage, and the whole amplifier's NF
+    blocks = sparameters(runner)
+    noise = {}
+    for name in ("stage1", "stage2"):
+        noise_hz, fmin, rn, y_opt, residual = noise_parameters(runner, name, f"{name}_noise.sp")
+        blocks[name] = networks.with_noise(blocks[name], noise_hz, fmin, rn, y_opt)
+        noise[f"{name}_residual_db"] = residual
+    amp_hz, amp_factor, _ = noise_factors(runner, "amp", "amp_noise.sp", False, NOISE_SOURCES[:1])
+    if not np.array_equal(amp_hz, noise_hz):
+        raise ResultError("the whole amplifier's noise frequencies differ from the stages'")
+    noise["amp_nf_db"] = 10 * np.log10(amp_factor[0])
+
+    # the Touchstone files are the block results that the model reads
+    for name, network in blocks.items():
+        networks.write_touchstone(network, folder / f"{name}.s2p")
+    blocks = {name: networks.read_touchstone(folder / f"{name}.s2p") for name in blocks}
+
+    # tones, each stage against its neighbour
+    levels, drives = drive_levels(blocks)
+    _, stage2_input = interstage(blocks)
+    _, source_to_drive, _ = linear_cascade(blocks)
+    stage1_points = stage1_tones(runner, levels, stage2_input)
+    stage2_points = stage2_tones(runner, levels, drives)
+    products = two_tone_products(runner, stage2_input, source_to_drive)
+    values, curves = figures(blocks, noise, stage1_points, stage2_points, products, temp_c)
+
+    values["noise_fit_residual_db"] = max(noise["stage1_residual_db"], noise["stage2_residual_db"])
+    values["cpu_s"] = runner.cpu_s
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ResultError(f"not finite: {', '.join(bad)}")
+    curves["figures"] = values
+    (folder / "model.json").write_text(json.dumps(curves, indent=1) + "\n")
+    return values
+
+
 def main():
     try:
         folder = Path(environment_value("SIGNOFF_DIR"))
@@ -339,42 +430,11 @@ def main():
         netlist = Path(environment_value("SIGNOFF_NETLIST"))
         temp_c = float(environment_value("SIGNOFF_TEMP"))
         check_nodes(netlist.read_text(), DETECTOR_NODES)
-        runner = Runner(folder, header, netlist, includes=SHARED)
-
-        # S-parameters, then the noise parameters of each stage, and the whole amplifier's NF
-        blocks = sparameters(runner)
-        noise = {}
-        for name in ("stage1", "stage2"):
-            noise_hz, fmin, rn, y_opt, residual = noise_parameters(runner, name, f"{name}_noise.sp")
-            blocks[name] = networks.with_noise(blocks[name], noise_hz, fmin, rn, y_opt)
-            noise[f"{name}_residual_db"] = residual
-        amp_hz, amp_factor, _ = noise_factors(runner, "amp", "amp_noise.sp", False, NOISE_SOURCES[:1])
-        if not np.array_equal(amp_hz, noise_hz):
-            raise ResultError("the whole amplifier's noise frequencies differ from the stages'")
-        noise["amp_nf_db"] = 10 * np.log10(amp_factor[0])
-
-        # the Touchstone files are the block results that the model reads
-        for name, network in blocks.items():
-            networks.write_touchstone(network, folder / f"{name}.s2p")
-        blocks = {name: networks.read_touchstone(folder / f"{name}.s2p") for name in blocks}
-
-        levels, drives = drive_levels(blocks)
-        stage1_points = stage1_tones(runner, levels)
-        stage2_points = stage2_tones(runner, levels, drives)
-        values, curves = figures(blocks, noise, stage1_points, stage2_points, temp_c)
+        values = simulate(Runner(folder, header, netlist, includes=SHARED), temp_c)
     except (ResultError, RunError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    values["noise_fit_residual_db"] = max(noise["stage1_residual_db"], noise["stage2_residual_db"])
-    values["cpu_s"] = runner.cpu_s
-    bad = [name for name, value in values.items() if not np.isfinite(value)]
-    if bad:
-        print(f"model: not finite: {', '.join(bad)}", file=sys.stderr)
-        return 1
-
-    curves["figures"] = values
-    (folder / "model.json").write_text(json.dumps(curves, indent=1) + "\n")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

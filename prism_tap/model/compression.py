@@ -140,40 +140,36 @@ class StageFit:
 
 @dataclass(frozen=True)
 class Cascade:
-    """Stage 1 against the source EMF, then stage 2 against the voltage at b3.
+    """Stage 1 against the source EMF, then stage 2 against its drive EMF.
 
-    source_to_b3 and b3_to_out are the linear voltage transfers of the S-parameter cascade at
-    the tone, so the small-signal gain is the cascade's S21 and the stage fits give the
-    compression alone.
-
-    Stage 1's compression was taken into 50 ohm, not into stage 2's input (about 10 - j27 ohm
-    at tt). In the whole amplifier at tt stage 1 drops 0.14 dB at -22 dBm against 0.07 dB into
-    50 ohm, while stage 2 drops 0.18 dB in both, so the cascade reads a little less compression
-    than the transistors.
+    Stage 2's drive is stage 1's open-circuit voltage at the interstage, behind stage 1's
+    output impedance. source_to_drive and drive_to_out are the linear voltage transfers of the
+    S-parameter cascade at the tone, so the small-signal gain is the cascade's S21 and the
+    stage fits give the compression alone.
     """
 
     stage1: StageFit
     stage2: StageFit
-    source_to_b3: complex
-    b3_to_out: complex
+    source_to_drive: complex
+    drive_to_out: complex
 
-    def b3(self, emf):
+    def drive(self, emf):
         emf = np.asarray(emf, float)
-        return self.source_to_b3 * emf * self.stage1.compression(emf)
+        return self.source_to_drive * emf * self.stage1.compression(emf)
 
     def output(self, emf):
-        b3 = self.b3(emf)
-        return self.b3_to_out * b3 * self.stage2.compression(np.abs(b3))
+        drive = self.drive(emf)
+        return self.drive_to_out * drive * self.stage2.compression(np.abs(drive))
 
     def compression(self, emf):
         """Cascade gain over its small-signal value, complex."""
         emf = np.asarray(emf, float)
-        return self.output(emf) / (self.source_to_b3 * self.b3_to_out * emf)
+        return self.output(emf) / (self.source_to_drive * self.drive_to_out * emf)
 
     def stage_drops_db(self, emf):
         """Gain drop of each stage in dB at this drive."""
         first = -20 * np.log10(np.abs(self.stage1.compression(emf)))
-        second = -20 * np.log10(np.abs(self.stage2.compression(np.abs(self.b3(emf)))))
+        second = -20 * np.log10(np.abs(self.stage2.compression(np.abs(self.drive(emf)))))
         return float(first), float(second)
 
     def limiting_stage(self, available_dbm):
@@ -193,11 +189,11 @@ class Cascade:
     def top_emf(self):
         """Largest EMF that keeps both stages within their simulated drives."""
         low, high = 0.0, self.stage1.top
-        if abs(self.b3(high)) <= self.stage2.top:
+        if abs(self.drive(high)) <= self.stage2.top:
             return high
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if abs(self.b3(middle)) <= self.stage2.top:
+            if abs(self.drive(middle)) <= self.stage2.top:
                 low = middle
             else:
                 high = middle
@@ -223,8 +219,23 @@ class Cascade:
         return float(dbm_of_emf(0.5 * (low + high)))
 
     def third_order(self):
-        """c3 of the cascade against the source EMF: stage 1's, plus stage 2's seen through b3."""
-        return self.stage1.c3 + self.stage2.c3 * abs(self.source_to_b3) ** 2
+        """c3 of the cascade against the source EMF: stage 1's, plus stage 2's seen through its drive."""
+        return self.stage1.c3 + self.stage2.c3 * abs(self.source_to_drive) ** 2
 
     def iip3_dbm(self):
+        """IIP3 from the single-tone c3 of the stages."""
         return float(dbm_of_emf(1 / math.sqrt(abs(self.third_order()))))
+
+    def two_tone_iip3_dbm(self, stage1_products, stage2_products):
+        """IIP3 of each side from the stages' two-tone coefficients, and the lower of the two.
+
+        Each stage's products are its third-order coefficients (lower, upper) against its own
+        drive, which add through the drive as the single-tone c3 do.
+        """
+        sides = []
+        for first, second in zip(stage1_products, stage2_products, strict=True):
+            total = complex(first) + complex(second) * abs(self.source_to_drive) ** 2
+            if not np.isfinite(total) or total == 0:
+                raise ResultError("the two-tone third-order coefficient of the cascade is zero or not finite")
+            sides.append(float(dbm_of_emf(1 / math.sqrt(abs(total)))))
+        return min(sides), tuple(sides)

@@ -176,6 +176,13 @@ def input_impedance(network, load=Z0):
     return Z0 * (1 + gamma) / (1 - gamma)
 
 
+def output_impedance(network, source=Z0):
+    s = network.s
+    gamma_source = (source - Z0) / (source + Z0)
+    gamma = s[:, 1, 1] + s[:, 0, 1] * s[:, 1, 0] * gamma_source / (1 - s[:, 0, 0] * gamma_source)
+    return Z0 * (1 + gamma) / (1 - gamma)
+
+
 def voltage_transfer(network, load=Z0):
     """V2/V1 of a two-port into a load, from its ABCD matrix: 1/(A + B/ZL)."""
     abcd = network.a

@@ -104,12 +104,14 @@ From `signoff run signoff/prism_tap.toml in CI at commit e3920da`. Each cell is 
 ## Model and test mode
 
 The `model` bench measures each stage with its passives as a two-port at the corner (S-parameters
-from 1 to 120 GHz, noise parameters from 50 to 70 GHz, and tones at 60 GHz at four levels),
-cascades them with scikit-rf, and prints the input P1dB, the IIP3 and the model's S21 less the
-transistors' at 60 GHz. The `infer` bench runs tap_ctrl in Icarus through d_cosim, which selects
-dm and then det at the test pin, and the tester procedure (`prism_tap/tester.py`) turns the
-readings into the gain. The `mode` bench steps sel through every value with the RF off. The
-generated datasheet is `doc/datasheet.rst`.
+from 1 to 120 GHz, noise parameters from 50 to 70 GHz, a 60 GHz tone at four levels and two tones
+at 59.5 and 60.5 GHz, stage 1 loaded by stage 2's input and stage 2 driven through stage 1's
+output), cascades them with scikit-rf, and prints the input P1dB, the IIP3 and the model's S21
+less the transistors' at 60 GHz. Its P1dB and IIP3 are held against a transistor sweep of the
+whole amplifier outside CI (`make sweep`). The `infer` bench runs tap_ctrl in Icarus through
+d_cosim, which selects dm and then det at the test pin, and the tester procedure
+(`prism_tap/tester.py`) turns the readings into the gain. The `mode` bench steps sel through
+every value with the RF off. The generated datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
@@ -146,6 +148,14 @@ Draw and check tap_core alone, and refresh its layout plot:
 
     make layout && signoff run signoff/tap_core.toml
     make layout-png
+
+The large-signal sweep of the whole amplifier on the transistors (a 60 GHz tone at nine levels
+and two tones at 59.5 and 60.5 GHz), with the model's P1dB and IIP3 beside it, runs outside CI.
+It takes 8 to 14 CPU minutes a corner, and `-j2` runs two corners at once. Each corner's results
+go to `build/sweep/CORNER.json` and the table to `build/sweep/results.csv`:
+
+    make -j2 sweep
+    make sweep CORNERS="tt fast_cold"
 
 After a layout change, write the route straps from the drawn lengths; after a circuit or route
 change, search the inductor values again on the extracted core:
