@@ -300,29 +300,129 @@ hold, through the ground and bias between the halves (rf_in to rf_out at -19.6 d
 to b3_is). The model keeps the two-block form, since that is what lets each stage carry its own
 compression and noise.
 
-Model compression against the transistors
------------------------------------------
+Model optimistic under large signal
+-----------------------------------
 
 The model fits each stage's describing function at 60 GHz (four tone levels, 2 ns each) with the
-memoryless form A_out = g1 A (1 + c3 A^2 + c5 A^4 + c7 A^6), complex so that it carries AM-PM.
-A fifth-order form left 0.1 dB of error at stage 2's knee just below P1dB, and tanh, Rapp and
-clipped-cubic forms were worse (0.08 to 0.35 dB). The seventh-order fit agreed with a separate
-eight-level run at tt within 0.007 dB.
+memoryless form A_out = g1 A (1 + c3 A^2 + c5 A^4 + c7 A^6), complex so that it carries AM-PM,
+and cascades the two fits for the input P1dB. A fifth-order form left 0.1 dB of error at stage
+2's knee just below P1dB, and tanh, Rapp and clipped-cubic forms were worse (0.08 to 0.35 dB,
+first version of the bench). Gear at 0.4 ps reads a tone's gain about 0.07 dB high and
+2.5 degrees late against .sp (the error falls as the square of the step). Each stage is
+normalised to its own smallest tone, so this cancels in the model, while ``compress``, which
+holds a transient against .ac, carries about 0.07 dB of it in its gain drop. The IIP3 comes
+from one two-tone run of each stage (59.5 and 60.5 GHz at -34 dBm each), whose third-order
+products give a coefficient for each side that adds through the interstage like c3. The runs
+stop at 1.5 ns and are read over the last 1 ns, which gave the coefficients within 3% of a 2 ns
+read of 3 ns runs (scratch runs at tt and fast_cold).
 
-The model compresses less than the transistors: at -22 dBm its gain drop is 0.27 dB at tt and
-0.16 dB at slow_hot, against 0.35 and 0.32 dB from ``compress`` on the whole amplifier. Part of
-the difference is the transient itself. Gear at 0.4 ps reads stage 1's tone gain 0.07 dB high
-and 2.5 degrees late against .sp (the error falls as the square of the step, 0.02 dB at 0.2 ps).
-The model normalises each stage to its own smallest tone, so this cancels in the model, while
-``compress`` compares a transient with .ac directly, so its gain drop carries about 0.07 dB of
-it. Stage 1's tones run into the 50 ohm port rather than into stage 2's input (about
-10 - j27 ohm), but loading them with that impedance as a series R and C, taken from stage 2's
-S-parameters at the corner, moved the model's gain drop at -22 dBm by 0.002 dB at tt and its
-P1dB by 0.05 dB at fast_cold (scratch runs of the bench), so the load is not the cause and the
-change was not kept. What is left, up to 0.09 dB at slow_hot, we do not explain. We estimate,
-not from a run, that the model's P1dB may be optimistic by up to 1 dB. Even then the least
-margin, at fast_cold (-19.2 dBm), would be about 1.8 dB. The datasheet prints both figures side
-by side.
+The model is held against a transistor sweep of the whole amplifier, ``make sweep``, which runs
+``prism_tap/sweep_bench.py`` on prism_tap_rf with the extracted core through ``signoff sim`` at
+each corner. It runs a 60 GHz tone at nine available powers (-50 dBm as the small-signal
+reference, then -25 to -13 dBm) for 5 ns each and reads the fundamental over the last ten
+cycles. The input P1dB is where the gain falls 1 dB below the reference's, on the cubic through
+the two levels either side of the crossing. It then runs two tones at -34 and at -28 dBm each,
+held 5 ns and read over the next 2 ns by a least-squares fit of the tones, their products and
+harmonics. Each third-order product is held against the tone beside it, and the IIP3 is the
+lower side at -34 dBm. The sweep also runs the model at the corner, and prints both. The
+sweep takes 6 to 11 CPU minutes a corner besides the model, so it is a make target and its
+configuration is ``benches/sweep/sweep.toml``, which includes the sign-off configuration and
+adds the bench. CI runs the configurations in ``signoff/`` only, so it never runs the sweep.
+
+Cause. The first model read P1dB 0.2 to 1.4 dB and IIP3 0.9 to 1.9 dB above the transistors
+(table below). Its stage tones ran from and into 50 ohm. We measured the stages in the whole
+amplifier at tt (the sweep's tone deck, probing b3): at -22 and -18 dBm, b3 over the source EMF
+falls 0.15 and 0.43 dB, while stage 1 alone falls 0.07 and 0.19 dB into stage 2's linear input
+impedance (10.3 - j27.1 ohm as a series R and C). The rest is stage 2's base. Driven through
+stage 1's linear output impedance (6.6 + j20.5 ohm as a series R and L), b3 itself falls 0.07
+and 0.23 dB, which a fit of stage 2 against v(b3) from a 50 ohm source cannot show. The short
+tones are not the cause: the whole amplifier's fundamental moves by 0.005 dB (tt) to 0.03 dB
+(fast_cold) between 2.5 and 5 ns at -13 dBm, and stage tones of 5 ns moved the model's P1dB
+by 0.06 dB at slow_hot. The IIP3 had a second cause. A stage's two-tone coefficient is not its
+single-tone c3, because the bias network answers the 1 GHz beat differently from the steady
+tone: stage 2's c3 at fast_cold is -2.9 - j4.6 from one tone (the model bench) and
+-3.9 - j4.9 (lower side) and -4.9 - j5.4 (upper side) from two (scratch runs of its two-tone
+deck).
+
+Fix. Stage 1's tones are loaded by stage 2's input impedance at the corner, and stage 2's tones
+drive the base route in series with the secondary, with stage 1 idle, so stage 2 sees stage 1's
+own output impedance at the tone, its harmonics and the envelope, and vb3 moves under drive as
+in the amplifier. Stage 2 is fitted against that drive EMF, and the cascade carries stage 1's
+open-circuit voltage at the interstage. The IIP3 is taken from the two-tone runs of the
+stages. The attempts, each one change with its figures:
+
+#. Stage 1 loaded by stage 2's input, stage 2 driven through a series R and L for stage 1's
+   output, the IIP3 still from c3 (``make sweep`` on the first version of the sweep). P1dB
+   errors +0.18, +0.51, +0.22 and -0.15 dB at tt, slow_hot, slow_cold and fast_cold, IIP3
+   errors +0.45, -0.31, +0.20 and +0.75 dB. slow_hot missed by 0.01 dB.
+#. The stage tones held 5 ns (scratch run of the model's tone decks at slow_hot). P1dB
+   -15.75 dBm against -15.69 dBm at 2 ns, for 277 s of CPU against 127 s. Not kept.
+#. Stage 2 driven in series with the secondary (scratch runs of the model's tones at tt,
+   slow_hot and fast_cold). P1dB errors +0.18, +0.33 and +0.01 dB. Kept.
+#. IIP3 from a two-tone run of each stage (scratch runs at tt and fast_cold, then the sweep
+   below). Within 0.5 dB at every corner, where c3 had given +0.47 dB at tt and +0.74 dB at
+   fast_cold. Kept.
+
+Results of ``make -j2 sweep`` on the code of commit ae5171f, every figure from the extracted
+core. The first model's figures are those of its ``model`` bench in the CI run at commit
+e3920da. Each error is the model's figure less the transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB, transistors (dBm)
+     - P1dB, first model (dBm)
+     - P1dB, model (dBm)
+     - P1dB error (dB)
+     - IIP3, transistors (dBm)
+     - IIP3, first model (dBm)
+     - IIP3, model (dBm)
+     - IIP3 error (dB)
+   * - tt
+     - -18.06
+     - -17.21
+     - -17.88
+     - +0.18
+     - -8.60
+     - -6.75
+     - -8.61
+     - -0.01
+   * - slow_hot
+     - -16.20
+     - -14.82
+     - -15.87
+     - +0.33
+     - -6.72
+     - -5.76
+     - -6.81
+     - -0.09
+   * - slow_cold
+     - -18.08
+     - -17.20
+     - -17.81
+     - +0.27
+     - -8.54
+     - -6.70
+     - -8.57
+     - -0.03
+   * - fast_cold
+     - -19.43
+     - -19.20
+     - -19.42
+     - +0.01
+     - -9.00
+     - -7.57
+     - -9.46
+     - -0.46
+
+Every corner now agrees within 0.5 dB on P1dB and 1 dB on IIP3. On both the transistors and
+the model the lower side's IIP3 is the higher one, by 0.08 to 0.50 dB on the transistors and
+0.34 to 0.68 dB on the model. Note that the transistors'
+IIP3 at fast_cold depends on the level at which it is read: -9.40 dBm at -40 dBm per tone
+(a scratch run of the sweep's deck), -9.00 dBm at -34 dBm and -9.97 dBm at -28 dBm, where the
+products rise 3.3 dB per dB. The model reads its products at -34 dBm, the level of the figure
+it is held against. At the other corners the two levels agree within 0.3 dB.
 
 The planted model fault
 -----------------------
@@ -338,8 +438,8 @@ The fault kept is the cold end of the interstage secondary wired to vb1 instead 
 the two bias nets were swapped at the transformer. Stage 2 then takes its base bias from the
 stage-1 replica, which has no emitter degeneration, and Q3 falls to 4.1 mA at tt against 9.1 mA
 (``op``). The gain drop at -22 dBm is 2.0 dB at fast_cold, and the model puts the input P1dB at
--25.9 dBm there, so ``p1db`` catches it (``signoff sim ... model --corner fast_cold`` on a
-patched copy).
+-25.97 dBm there, so ``p1db`` catches it (``signoff sim ... model --corner fast_cold`` on a
+patched copy at commit ae5171f). Its IIP3 (-16.98 dBm) and model_s21 (0.55 dB) miss as well.
 
 tap_ctrl in the transient: one analysis a run
 ---------------------------------------------
@@ -422,7 +522,9 @@ each, eight at a time on this machine. The deck benches were rerun from the sign
 folders with ``/usr/bin/time`` at commit e1d044e and are unchanged since. ``infer`` and ``model``
 print their own ngspice time (``cpu_s``); ``infer`` at tt is the range of its 12 mismatch samples
 in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` are from
-``signoff sim`` runs at commits 63b8a98 to 720f217, between which the circuit did not change. The first schematic's figures are kept for comparison; its
+``signoff sim`` runs at commits 63b8a98 to 720f217, between which the circuit did not change.
+``model`` is from ``signoff sim`` runs at commit ae5171f, one at a time except tt, which ran
+beside a second model run. The first schematic's figures are kept for comparison; its
 ``op`` then ran four 1.2 ns transients at 0.2 ps.
 
 .. list-table::
@@ -479,9 +581,9 @@ in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` a
      - 34 slow_cold
      - (no bench)
    * - model
-     - 120
-     - 133
-     - 157 slow_cold, 140 fast_cold
+     - 147
+     - 131
+     - 182 slow_cold, 161 fast_cold
      - (no bench)
    * - logic (no corners)
      - under 1
@@ -496,14 +598,21 @@ in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` a
 
 Most of a run is now the 16 ``infer`` runs, about 55 CPU minutes, because the transient through
 tap_ctrl runs under the lower step tolerance that XSPICE sets and must first wait out tap_ctrl's
-reset and two selections. Then come the four ``model`` runs (9 CPU minutes), the three faults
+reset and two selections. Then come the four ``model`` runs (10 CPU minutes), the three faults
 (the model fault reruns ``model`` at four corners), ``compress`` and the 28 ``sp`` runs. DRC,
 LVS and extraction of tap_core take about 15 s. ``make signoff`` (both configurations, with the
 netlists and layout already built) took 14 min 36 s of wall time and 79 CPU minutes at commit
 4186837, and the slowest single run, ``infer`` at slow_cold, sets about 6.5 minutes of it. The
 whole CI run from a clean clone with an empty HOME (``.ci/run`` at commit ecbce5d, from the
 installs to the pending list) took 16 min 12 s of wall time and 86.6 CPU minutes on 8 cores,
-against 5 min 10 s and 33.5 CPU minutes before the model, tap_ctrl and the mode bench.
+against 5 min 10 s and 33.5 CPU minutes before the model, tap_ctrl and the mode bench. The
+stage-2 series drive and the two-tone runs added about 25 s to each ``model`` run, so the model
+fault now costs about 10 CPU minutes as well. Those runs and the whole CI run were not repeated
+since.
+
+The large-signal sweep is outside CI. Its transistor runs took 396, 338, 536 and 662 CPU seconds
+at tt, slow_hot, slow_cold and fast_cold, besides the model run inside each (``make -j2 sweep``
+at commit ae5171f).
 
 Crossings outside the sign-off corners
 --------------------------------------

@@ -15,8 +15,8 @@ ORDERS = (2, 3)
 def tone_amplitudes(time, value, frequencies, stop, span):
     """Complex peak amplitudes A of value = mean + sum Re(A exp(j 2 pi f t)) over the window.
 
-    A least-squares fit rather than a DFT, because ngspice cuts some of its steps and a
-    trapezoid DFT on uneven steps leaks a tone 50 dB into the third-order products.
+    A least-squares fit rather than a DFT, so the window need not hold a whole number of
+    cycles of every frequency (1 ns holds 59.5 cycles of the lower tone).
     """
     time = np.asarray(time, float)
     value = np.asarray(value, float)

@@ -39,7 +39,7 @@ CURVE_STEP_DB = 0.5
 
 # Two tones 1 GHz apart, each at the available power of the transistor sweep's lowest
 # two-tone level. The least-squares fit separates products 1 GHz apart over 1 ns, which read
-# within 2% of a 2 ns window on the same runs, so the runs stop at 1.5 ns.
+# within 3% of a 2 ns window on longer runs, so the runs stop at 1.5 ns.
 TWO_TONE_HZ = (59.5e9, 60.5e9)
 TWO_TONE_DBM = -34.0
 TWO_TONE_WINDOW_S = 1e-9
