@@ -389,7 +389,7 @@ e3920da. Each error is the model's figure less the transistors'.
      - -8.61
      - -0.01
    * - slow_hot
-     - -16.20
+     - -16.19
      - -14.82
      - -15.87
      - +0.33

@@ -2,7 +2,6 @@
 
 import csv
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -21,11 +20,11 @@ TONE_HZ = 60e9
 TWO_TONE_HZ = (59.5e9, 60.5e9)
 
 # Available input power of the single tone, the first the small-signal reference. The steps
-# are 1.5 dB around the input P1dB of every corner (-19.4 to -15 dBm).
+# are 1.5 dB around the transistors' input P1dB at the corners (-19.4 to -16.2 dBm).
 TONE_DBM = (-50.0, -25.0, -23.0, -21.0, -19.5, -18.0, -16.5, -15.0, -13.0)
 
-# Available power of each of the two tones, low enough that the third-order products rise
-# 3 dB per dB, and high enough to stand well clear of the transient's error
+# Available power of each of the two tones. The IIP3 is read at the lower level, and the
+# upper one gives the slope of the third-order products.
 TWO_TONE_DBM = (-34.0, -28.0)
 
 # The single tone is read over its last ten cycles, and again over the ten cycles ending at
@@ -114,14 +113,8 @@ def figures(tones, pairs, model):
     }
 
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RunError(f"{name} is not set")
-    return value
-
-
 def main():
+    environment_value = model_bench.environment_value
     try:
         corner = environment_value("SIGNOFF_CORNER")
         folder = Path(environment_value("SIGNOFF_DIR"))
