@@ -17,7 +17,7 @@ rload rf_out gnd_o 50
 .options method=gear
 .control
 ac lin 1 60e9 60e9
-let s21_ac = 2*mag(v(rf_out))
+let s21_ac = 2*mag(v(rf_out) - v(gnd_o))
 let s21_db = 20*log10(s21_ac)
 set s21_s = "$&s21_db"
 print s21_db
@@ -28,8 +28,9 @@ print s21_db
 * The same DFT ten cycles earlier than 2.5 ns shows what settling is left.
 tran 0.4p 5.0n 0 0.4p
 let wt = 2*3.14159265358979*60e9*time
-let vcos = v(rf_out)*cos(wt)
-let vsin = v(rf_out)*sin(wt)
+let vout = v(rf_out) - v(gnd_o)
+let vcos = vout*cos(wt)
+let vsin = vout*sin(wt)
 meas tran ca integ vcos from=4.83333333n to=5.0n
 meas tran sa integ vsin from=4.83333333n to=5.0n
 meas tran cb integ vcos from=2.33333333n to=2.5n

@@ -11,17 +11,17 @@ ren3 0 en_dm 1k
 
 vrf src 0 dc 0
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50
 
 .control
 op
 
 * Inner nets go by their names in the extracted core (x4_bd for x4.bd), since signoff does
 * not rename probes below the nested xcore.
-let det_v = v(xdut.xamp.xcore.det) - v(xdut.xamp.gnd_dc)
-let dm_v = v(xdut.xamp.xcore.dm) - v(xdut.xamp.gnd_dc)
-let base_v = v(xdut.xamp.xcore.x4_bd) - v(xdut.xamp.gnd_dc)
+let det_v = v(xdut.xamp.xcore.det) - v(xdut.xamp.core_gnd_dc)
+let dm_v = v(xdut.xamp.xcore.dm) - v(xdut.xamp.core_gnd_dc)
+let base_v = v(xdut.xamp.xcore.x4_bd) - v(xdut.xamp.core_gnd_dc)
 let vsat_qd_v = v(xdut.xamp.xcore.det) - v(xdut.xamp.xcore.x4_bd)
 let vsat_qdm_v = v(xdut.xamp.xcore.dm) - v(xdut.xamp.xcore.x4_bdm)
 let vsat_min_v = vsat_qd_v lt vsat_qdm_v ? vsat_qd_v : vsat_qdm_v

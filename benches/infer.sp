@@ -50,7 +50,7 @@ rload rf_out gnd_o 50
 
 .options method=gear xtrtol=2
 .control
-save v(test) v(rf_out) v(src) v(vcc) v(xdut.xrf.xamp.xcore.dm) v(xdut.xrf.xamp.xcore.x5_gn_sense)
+save v(test) v(rf_out) v(gnd_o) v(src) v(vcc) v(xdut.xrf.xamp.xcore.dm) v(xdut.xrf.xamp.xcore.x5_gn_sense)
 + v(xdut.xrf.xamp.xcore.x5_gn_det) v(xdut.xrf.xamp.xcore.x5_gn_dm)
 
 * The steps are left to the truncation-error control (tmax 20 ps) so the RF-off part runs
@@ -74,7 +74,8 @@ meas tran dm_idle_v avg v(xdut.xrf.xamp.xcore.dm) from=$t_tone_read_s to=$t_tone
 * RF on, det selected: five time constants, then 0.5 ns (30 periods of the tone) averaged
 meas tran det_on_v avg v(test) from=$t_on_s to=$t_stop_s
 meas tran dm_tone_v avg v(xdut.xrf.xamp.xcore.dm) from=$t_on_s to=$t_stop_s
-meas tran out_pp pp v(rf_out) from=$t_on_s to=$t_stop_s
+let vout = v(rf_out) - v(gnd_o)
+meas tran out_pp pp vout from=$t_on_s to=$t_stop_s
 meas tran in_pp pp v(src) from=$t_on_s to=$t_stop_s
 
 * transmission-gate gates over each reading: the selected one at vcc, the others at 0
@@ -95,7 +96,7 @@ let dm_on_v = dm_off_v
 let dm_tone_shift_v = dm_tone_v - dm_idle_v
 print dm_on_v dm_tone_shift_v
 
-* into a matched load, gain = 2 v(rf_out) / v(src), as for S21
+* into a matched load, gain = 2 v(rf_out, gnd_o) / v(src), as for S21
 let tran_gain_db = 20*log10(2*out_pp/in_pp)
 print tran_gain_db
 .endc

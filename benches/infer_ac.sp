@@ -13,7 +13,7 @@ ren3 0 en_dm 1k
 * ac current into the pin, used only to measure its time constant
 iprobe 0 test dc 0 ac 0
 
-* the ac 1 gives S21 = 2 v(rf_out)
+* the ac 1 gives S21 = 2 v(rf_out, gnd_o)
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
 xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
@@ -27,7 +27,7 @@ vpin pin 0 {pin_dbm}
 rpin pin 0 1meg
 
 .control
-save v(test) v(rf_out) v(sup) v(tdie) v(pin)
+save v(test) v(rf_out) v(gnd_o) v(sup) v(tdie) v(pin)
 
 * conditions
 op
@@ -37,7 +37,7 @@ let infer_pin_dbm = v(pin)
 print infer_vcc_v infer_temp_c infer_pin_dbm
 
 ac lin 1 60e9 60e9
-let s21_60g_db = db(2*v(rf_out))
+let s21_60g_db = db(2*(v(rf_out) - v(gnd_o)))
 print s21_60g_db
 
 * The pin sees the detector load and the gate's on-resistance into its whole capacitance.

@@ -20,14 +20,14 @@ rsub subk sub 10
 * both RF ports terminated in 50 ohm and kicked by 20 mV
 vin src 0 pulse(0 20m 50p 1p 1p 2p 1)
 rsrc src rf_in 50
-vout srco 0 pulse(0 20m 50p 1p 1p 2p 1)
+vout srco gnd_o pulse(0 20m 50p 1p 1p 2p 1)
 rload srco rf_out 50
 
-xdut rf_in rf_out vcc vdd_dig 0 0 sub iref en_sense en_det en_dm test prism_tap_rf
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o sub iref en_sense en_det en_dm test prism_tap_rf
 
 .options method=gear
 .control
-save v(rf_out) v(rf_in) v(xdut.xamp.core_c1) v(xdut.b3) v(xdut.xamp.xcore.x2_e4) v(xdut.xamp.core_vcas2)
+save v(rf_out) v(gnd_o) v(rf_in) v(xdut.xamp.core_c1) v(xdut.b3) v(xdut.xamp.xcore.x2_e4) v(xdut.xamp.core_vcas2)
 
 * a step of 1 ps still gives eight points a period at 120 GHz
 tran 1p 1.5n 0 1p
@@ -35,8 +35,9 @@ tran 1p 1.5n 0 1p
 * early and late swing at the ports and behind the cascodes
 * The drawn core is extracted flat, so the stage-2 emitter e4 is x2_e4 there (x2.e4 in the
 * schematic view, which this probe does not reach).
-meas tran early_out pp v(rf_out) from=0.1n to=0.3n
-meas tran late_out pp v(rf_out) from=1.3n to=1.5n
+let vout = v(rf_out) - v(gnd_o)
+meas tran early_out pp vout from=0.1n to=0.3n
+meas tran late_out pp vout from=1.3n to=1.5n
 meas tran early_in pp v(rf_in) from=0.1n to=0.3n
 meas tran late_in pp v(rf_in) from=1.3n to=1.5n
 meas tran early_c1 pp v(xdut.xamp.core_c1) from=0.1n to=0.3n

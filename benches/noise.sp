@@ -13,7 +13,7 @@ rsrc src rf_in 50 temp=16.85
 xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
 rload rf_out gnd_o 50 noisy=0
 
-.noise v(rf_out) vsrc lin 3 59e9 61e9
+.noise v(rf_out, gnd_o) vsrc lin 3 59e9 61e9
 
 .control
 run

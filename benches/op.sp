@@ -18,8 +18,8 @@ vforce force 0 1.0
 .param tone_v = {sqrt(8*50*10**(-2.2-3))}
 vrf src 0 dc 0 sin(0 {tone_v} 60e9 0.1n)
 rsrc src rf_in 50
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test prism_tap_rf
-rload rf_out 0 50
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test prism_tap_rf
+rload rf_out gnd_o 50
 
 .options method=gear
 .control
@@ -66,25 +66,25 @@ foreach sel 3 1 2 0
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xamp.xcore.sense2) - v(xdut.xamp.gnd_s2_c))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(iref) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.core_iref) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
   let each = vecmax(v(xdut.xamp.xcore.x3_pd) - v(xdut.xamp.xcore.x3_e2))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x3_n4) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n4) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x3_n5) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n5) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x3_n1) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n1) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x3_n3) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_n3) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x3_pd2) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x3_pd2) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.x4_vbdet) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.x4_vbdet) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.det) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.det) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
-  let each = vecmax(v(xdut.xamp.xcore.dm) - v(xdut.xamp.gnd_dc))
+  let each = vecmax(v(xdut.xamp.xcore.dm) - v(xdut.xamp.core_gnd_dc))
   let vq = each gt vq ? each : vq
   echo "vce_sel$sel = $&vq"
   let before = $vce_s
@@ -94,8 +94,8 @@ foreach sel 3 1 2 0
   * sense reading against (Ic1 + Ic3)/100, the stage currents taken in their supply straps
   if $sel = 0
     meas tran isense avg i(vforce) from=0.02n to=0.1n
-    meas tran istage1 avg i(l.xdut.xamp.xv_s1.l1) from=0.02n to=0.1n
-    meas tran istage2 avg i(l.xdut.xamp.xv_s2.l1) from=0.02n to=0.1n
+    meas tran istage1 avg i(l.xdut.xamp.xs_feed1_out.l1) from=0.02n to=0.1n
+    meas tran istage2 avg i(l.xdut.xamp.xs_vfeed2.l1) from=0.02n to=0.1n
     let sense_ua = isense*1e6
     let stage1_ma = istage1*1e3
     let stage2_ma = istage2*1e3

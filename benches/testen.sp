@@ -40,7 +40,7 @@ if wrong gt 0
   echo "Error: the gates do not show det alone selected"
 end
 ac lin 1 60e9 60e9
-let s21_det = db(2*v(rf_out))
+let s21_det = db(2*(v(rf_out) - v(gnd_o)))
 let s21_shift_db = abs(s21_det - $s21_idle_s)
 print s21_shift_db
 .endc

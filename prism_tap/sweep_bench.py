@@ -35,7 +35,7 @@ TONE_WINDOW_S = 10 / TONE_HZ
 TONE_EARLY_S = 2.5e-9
 TWO_TONE_WINDOW_S = 2e-9
 
-NODES = ("v(rf_out)", "v(xdut.b3)", "v(xdut.gnd_s2)")
+NODES = ("v_out", "v(xdut.b3)", "v(xdut.gnd_s2)")
 
 
 def read_run(data, stop):
@@ -57,8 +57,8 @@ def single_tones(runner):
                           parameters={"drive_v": float(emf_of_dbm(level)), "tone_hz": TONE_HZ})
         table = read_run(data, 5e-9)
         stop = table["time"][-1]
-        out = fundamental(table, table["v(rf_out)"], stop)
-        early = fundamental(table, table["v(rf_out)"], TONE_EARLY_S)
+        out = fundamental(table, table["v_out"], stop)
+        early = fundamental(table, table["v_out"], TONE_EARLY_S)
         b3 = fundamental(table, table["v(xdut.b3)"] - table["v(xdut.gnd_s2)"], stop)
         points.append({"level_dbm": level, "out_v": abs(out), "b3_v": abs(b3),
                        "settle_db": float(20 * np.log10(abs(out) / abs(early)))})
@@ -75,7 +75,7 @@ def two_tones(runner):
         stop = table["time"][-1]
         readings = []
         for end in (stop, stop - TWO_TONE_WINDOW_S):
-            amplitudes = large_signal.tone_amplitudes(table["time"], table["v(rf_out)"], frequencies, end,
+            amplitudes = large_signal.tone_amplitudes(table["time"], table["v_out"], frequencies, end,
                                                       TWO_TONE_WINDOW_S)[:4]
             readings.append((amplitudes, large_signal.iip3_dbm(level, amplitudes)))
         (amplitudes, (iip3, sides)), (_, (iip3_early, _)) = readings

@@ -5,7 +5,7 @@ ven en 0 0
 ren1 en en_sense 1k
 ren2 en en_det 1k
 ren3 en en_dm 1k
-xdut rf_in rf_out vcc vdd_dig 0 0 iref en_sense en_det en_dm test b3_is b3 gnd_s2 tap_amp
+xdut rf_in rf_out vcc vdd_dig 0 gnd_o 0 iref en_sense en_det en_dm test b3_is b3 gnd_s2 tap_amp
 
 * Measurement bias tee, which is not part of the design. The ideal 1 uH choke carries vb3
 * through the secondary to the stage-2 base, and each interstage port couples through an

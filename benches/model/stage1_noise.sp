@@ -7,7 +7,7 @@ csrc source_l rf_in {source_c}
 lreturn rf_in 0 1u
 rload is_port gnd_s2 50 noisy=0
 rterm_b3 b3_port gnd_s2 50 noisy=0
-rterm_out rf_out 0 50 noisy=0
+rterm_out rf_out gnd_o 50 noisy=0
 
 .control
 noise v(is_port, gnd_s2) vsrc lin 11 50e9 70e9

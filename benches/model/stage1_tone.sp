@@ -2,7 +2,7 @@ prism-tap model: stage 1 under a tone from a 50 ohm source at rf_in, loaded by s
 vrf src 0 dc 0 sin(0 {drive_v} {tone_hz} 0)
 rsrc src rf_in 50
 rterm_b3 b3_port gnd_s2 50
-rterm_out rf_out 0 50
+rterm_out rf_out gnd_o 50
 
 * Stage 2's input impedance at the tone as a series R, L and C at the secondary, 1 nF
 * standing for no capacitor. The 1 Mohm gives the port its DC path past the series C.

@@ -3,7 +3,7 @@ vrf1 src mid dc 0 sin(0 {drive_v} {tone1_hz} 0)
 vrf2 mid 0 dc 0 sin(0 {drive_v} {tone2_hz} 0)
 rsrc src rf_in 50
 rterm_b3 b3_port gnd_s2 50
-rterm_out rf_out 0 50
+rterm_out rf_out gnd_o 50
 
 * stage 2's input at the tone, as in the single-tone deck
 rload is_port load_r {load_r}

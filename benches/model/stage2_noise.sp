@@ -7,10 +7,10 @@ csrc source_l b3_port {source_c}
 lreturn b3_port gnd_s2 1u
 rterm_is is_port gnd_s2 50 noisy=0
 rterm_in rf_in 0 50 noisy=0
-rload rf_out 0 50 noisy=0
+rload rf_out gnd_o 50 noisy=0
 
 .control
-noise v(rf_out) vsrc lin 11 50e9 70e9
+noise v(rf_out, gnd_o) vsrc lin 11 50e9 70e9
 setplot noise1
 set wr_singlescale
 set wr_vecnames

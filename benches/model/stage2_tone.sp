@@ -1,6 +1,6 @@
 prism-tap model: stage 2 under a tone in series with the interstage, stage 1 idle
 rterm_in rf_in 0 50
-rload rf_out 0 50
+rload rf_out gnd_o 50
 
 * The tone drives the stage-2 base route in series with the secondary, so that stage 2 sees
 * stage 1's own output impedance at the tone, at its harmonics and at the envelope, and vb3
@@ -16,10 +16,12 @@ rlink src b3 1m
 .options method=gear
 .control
 * the detector's base and its emitter ground, its output and the matched dummy with the rest
-save v(src) v(b3_is) v(b3) v(gnd_s2) v(rf_out) v(vcc) v(xdut.xcore.x4_bd) v(xdut.gnd_dc) v(xdut.xcore.det) v(xdut.xcore.dm)
+save v(src) v(b3_is) v(b3) v(gnd_s2) v(rf_out) v(gnd_o) v(vcc) v(xdut.xcore.x4_bd) v(xdut.core_gnd_dc) v(xdut.xcore.det) v(xdut.xcore.dm)
 tran 0.4p 2.0n 0 0.4p
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt v(src) v(b3_is) v(b3) v(gnd_s2) v(rf_out) v(vcc) v(xdut.xcore.x4_bd) v(xdut.gnd_dc) v(xdut.xcore.det) v(xdut.xcore.dm)
+* the output across its load, which returns to the output pad ground
+let v_out = v(rf_out) - v(gnd_o)
+wrdata tone.txt v(src) v(b3_is) v(b3) v(gnd_s2) v_out v(vcc) v(xdut.xcore.x4_bd) v(xdut.core_gnd_dc) v(xdut.xcore.det) v(xdut.xcore.dm)
 .endc
 .end

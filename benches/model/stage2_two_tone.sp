@@ -1,6 +1,6 @@
 prism-tap model: stage 2 under two tones in series with the interstage, stage 1 idle
 rterm_in rf_in 0 50
-rload rf_out 0 50
+rload rf_out gnd_o 50
 
 * drive in series with the secondary, as in the single-tone deck
 rterm_is is_port gnd_s2 1meg
@@ -12,10 +12,12 @@ rlink src b3 1m
 * 0.5 ns to settle, then the 1 ns that the products are read over
 .options method=gear
 .control
-save v(src) v(b3_is) v(rf_out)
+save v(src) v(b3_is) v(rf_out) v(gnd_o)
 tran 0.4p 1.5n 0 0.4p
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt v(src) v(b3_is) v(rf_out)
+* the output across its load, which returns to the output pad ground
+let v_out = v(rf_out) - v(gnd_o)
+wrdata tone.txt v(src) v(b3_is) v_out
 .endc
 .end

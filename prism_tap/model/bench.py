@@ -46,8 +46,8 @@ TWO_TONE_WINDOW_S = 1e-9
 
 # Probes of the tone runs. The detector's are named as in the extracted core.
 STAGE1_NODES = ("v(src)", "v(rf_in)", "v(b3_is)", "v(gnd_s2)")
-STAGE2_NODES = ("v(src)", "v(b3_is)", "v(b3)", "v(gnd_s2)", "v(rf_out)", "v(vcc)", "v(xdut.xcore.x4_bd)",
-                "v(xdut.gnd_dc)", "v(xdut.xcore.det)", "v(xdut.xcore.dm)")
+STAGE2_NODES = ("v(src)", "v(b3_is)", "v(b3)", "v(gnd_s2)", "v_out", "v(vcc)", "v(xdut.xcore.x4_bd)",
+                "v(xdut.core_gnd_dc)", "v(xdut.xcore.det)", "v(xdut.xcore.dm)")
 READOUT = {"vcc": "v(vcc)", "det": "v(xdut.xcore.det)", "dm": "v(xdut.xcore.dm)"}
 DETECTOR_NODES = ("det", "dm", "x4_bd")
 
@@ -170,8 +170,8 @@ def stage2_tones(runner, levels, drives):
         table = read_tone(data, STAGE2_NODES)
         ground = table["v(gnd_s2)"]
         b3 = fundamental(table, table["v(b3)"] - ground)
-        out = fundamental(table, table["v(rf_out)"])
-        base = fundamental(table, table["v(xdut.xcore.x4_bd)"] - table["v(xdut.gnd_dc)"])
+        out = fundamental(table, table["v_out"])
+        base = fundamental(table, table["v(xdut.xcore.x4_bd)"] - table["v(xdut.core_gnd_dc)"])
 
         # the readings at rest are the operating point at t = 0, where the tone starts
         stop = table["time"][-1]
@@ -182,7 +182,7 @@ def stage2_tones(runner, levels, drives):
         emf = fundamental(table, table["v(src)"] - table["v(b3_is)"])
         points.append({
             "level_dbm": level, "emf_v": abs(emf), "in_v": abs(b3), "out_v": abs(out), "gain": out / emf,
-            "settle_db": compression.settling_db(table["time"], table["v(rf_out)"], TONE_HZ),
+            "settle_db": compression.settling_db(table["time"], table["v_out"], TONE_HZ),
             "base_v": abs(base), "ratio": ratio, "ratio_settle_pct": 100 * (ratio - ratio_early) / (ratio - 1),
         })
     return points
@@ -193,7 +193,7 @@ def two_tone_products(runner, stage2_input, source_to_drive):
     frequencies = large_signal.two_tone_frequencies(*TWO_TONE_HZ)
     emf = float(compression.emf_of_dbm(TWO_TONE_DBM))
     runs = (("stage1", emf, series_elements(stage2_input, "load"), ("v(src)", "v(b3_is)", "v(gnd_s2)")),
-            ("stage2", abs(source_to_drive) * emf, {}, ("v(src)", "v(b3_is)", "v(rf_out)")))
+            ("stage2", abs(source_to_drive) * emf, {}, ("v(src)", "v(b3_is)", "v_out")))
     products = {}
     for name, drive, load, nodes in runs:
         parameters = {"drive_v": drive, "tone1_hz": TWO_TONE_HZ[0], "tone2_hz": TWO_TONE_HZ[1], **load}
@@ -203,7 +203,7 @@ def two_tone_products(runner, stage2_input, source_to_drive):
         if name == "stage1":
             drive_wave, output_wave = table["v(src)"], table["v(b3_is)"] - table["v(gnd_s2)"]
         else:
-            drive_wave, output_wave = table["v(src)"] - table["v(b3_is)"], table["v(rf_out)"]
+            drive_wave, output_wave = table["v(src)"] - table["v(b3_is)"], table["v_out"]
         amplitudes = [large_signal.tone_amplitudes(time, wave, frequencies, time[-1], TWO_TONE_WINDOW_S)
                       for wave in (drive_wave, output_wave)]
         products[name] = large_signal.third_order_coefficients(amplitudes[0][:2], amplitudes[1][:4])
