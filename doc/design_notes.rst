@@ -84,7 +84,8 @@ factor. The first schematic gave 0.178. What is left over the corners is printed
 as ``gain_error_db``. The second detector (below) has two emitters at 200 uA, which keeps 75%
 of u against 67% for one emitter at that current, and its constant is 0.1493 from ``infer`` at
 tt on the drawn core (the schematic gave 0.1576, because extraction adds about 4 fF at Qd's
-base).
+base). The third, with four one-emitter units at about 150 uA and its bias in tap_det
+(described below), gives 0.14903 on the drawn core.
 
 Test-pin settling with the pin loaded as on the tester
 ------------------------------------------------------
@@ -189,8 +190,142 @@ instances, each with its own emitter rppd, against a replica of two units of the
 fed through 3.5 and 6.5 times the ballast of the stage, for the base current of seven and
 thirteen units against two. ``signoff sim ... sp`` gives 15.58 to 17.00 dB at slow_hot (sigma
 0.44 dB) and 19.19 to 20.60 dB at tt over the 12 fixed-seed samples, on the schematic. The
-detector pair is two emitters each (Qd, Qdm), and its area error cancels in the ratio
-readout.
+ratio readout cancels the detector pair's area error, but only while the pair stays out of
+saturation, which its bias must see to (below).
+
+Detector pair saturating under its own bias mismatch
+----------------------------------------------------
+
+Cause. The pair took its current from a one-emitter diode Q7, fed by the pmos M4 off the Widlar
+side of tap_bias, against the two-emitter Qd and Qdm. One instance against one instance is a 14%
+sigma ratio in the npn13G2 mismatch model, and the Widlar current and the rppd loads both rise
+with temperature while Vbe falls, so the load drop grew where the headroom shrank. Over the 12
+fixed-seed samples at tt det rested from 0.703 to 1.245 V, and in sample 9 it sat 0.096 V below
+Qd's base (``signoff sim ... dethead --corner tt`` on the extracted core of commit 97e029a, with
+the new ``dethead`` bench).
+
+Fix. The bias diode Qb moved into tap_det, and Qd, Qdm and Qb are four one-emitter units each,
+placed in two rows as a common centroid between tied dummies (7% sigma for each ratio). Qb is fed
+from vcc through Rfeed = RL / 0.745 and shunted to gnd_dc by Rshunt = RL / 0.255, both rppd of the
+loads' width and orientation. With equal units the load drop is then 0.745 vcc - Vbe, so det rests
+about 0.255 vcc above Qd's base at every corner and temperature, with only resistor ratios in it.
+M4 and Q7 are gone from tap_bias, and the detector draws 0.50 mA at tt as before. The rest point
+was centred so that the 12 samples keep clear of saturation at 1.9 V and of the 1.5 V Vce row at
+2.1 V and -40 C, since the mismatch spreads each device's rest point by 0.04 to 0.07 V sigma.
+
+On the extracted core (``signoff sim ... dethead --corner C``, at commit bfbf75c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - det at rest (V)
+     - collector over base, nominal (V)
+     - least over 12 samples (V)
+     - highest det or dm over 12 samples (V)
+   * - tt
+     - 1.268
+     - 0.505
+     - 0.362
+     - 1.380
+   * - slow_hot
+     - 1.192
+     - 0.488
+     - 0.350
+     - 1.299
+   * - slow_cold
+     - 1.313
+     - 0.481
+     - 0.366
+     - 1.403
+   * - fast_cold
+     - 1.354
+     - 0.524
+     - 0.378
+     - 1.468
+
+Note that extraction keeps the four units of each device apart only while no schematic device
+has an Nx equal to their count: signoff gathers parallel emitters with the same nets into devices
+of a width that the schematic uses. So there must be no Nx = 4 device in tap_core, or the units
+merge into one draw of 10% sigma. With the two-emitter detector gone, the stage-1 replica Q5a and
+Q5b is now extracted as two devices as well. That raised stage 1's current on the extracted core
+from 4.544 to 4.574 mA and the power at tt from 38.38 to 38.46 mW (``op`` at tt); with Q5 merged
+back into one device by hand in a scratch copy of the netlist, the power was 38.388 mW against
+38.383 mW before, so the detector itself costs what it did.
+
+The detector now sits beside stage 2's out pin. det_in is a TopMetal2 pin on the top edge at
+(91.8, 182.5), 25 um from out, and its strap to Ccd's top plate is 3.7 pH (``spice/routes.inc``).
+det and dm run down to the mux on Metal5, 10 um apart, and vcc and gnd_dc on the top metals.
+
+The rows that the change moves, on the extracted core, before (the README results of the CI run
+at commit e3920da, or a ``signoff sim`` run at commit 97e029a where marked) and after
+(``signoff sim`` runs at commit bfbf75c, the tester constant at 0.14903):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - figure
+     - before
+     - after
+   * - op, tt
+     - power_mw
+     - 38.383 (97e029a)
+     - 38.459
+   * - op, tt
+     - vce_max_v
+     - 1.269 (97e029a)
+     - 1.289
+   * - op, fast_cold
+     - vce_max_v
+     - 1.379
+     - 1.416 (dm, under the -22 dBm tone)
+   * - sp, tt
+     - s21_60g_db
+     - 19.480 (97e029a)
+     - 19.523
+   * - infer, tt
+     - gain_error_db
+     - 0.011
+     - 0.0001
+   * - infer, tt, worst of 12 samples
+     - gain_error_db
+     - 1.009
+     - 0.165
+   * - infer, slow_hot
+     - gain_error_db
+     - 0.333
+     - 0.050
+
+The time constant of infer's loaded pin is now 3.96 ns at tt and 4.97 ns at slow_hot, a little
+longer than before because of the 4.8 kohm loads.
+
+Attempts on the way, each on the extracted core unless it says otherwise:
+
+1. A pair current fed from the 100 uA reference, as the plan first had it: a one-unit copy of
+   the reference sank 100 uA at the diode node, which with Rfeed = RL sets det 0.45 V above the
+   base. In scratch block decks of the detector and its bias on the kit's corners (30 seeds,
+   outside the project) det rested 0.40 to 0.51 V above the base, but the copy carries the
+   one-unit reference's own 14% error, the spread was 93 mV sigma and the least of 30 samples
+   was 0.18 V at fast_cold, for 0.62 mA. Not kept.
+2. The first drawing ran the bd and bdm tracks side by side. The tone moved dm by 228 uV
+   (0.119 dB of gain, against the 0.1 dB that infer allows) and infer refused the run. bd and
+   bdm no longer run next to each other, nor det and dm.
+3. That drawing put the det pole at 245 MHz, against 443 MHz before (scratch ac runs with a test
+   current into det, enables low). Two causes added: 62 fF of wire on det, and the four units'
+   base-collector capacitance multiplied through the 1.2 kohm base resistor. Rbd and Rbm at
+   330 ohm gave 331 MHz, tracks 1 um apart with det and dm 10 um apart 390 MHz, Metal5 for the
+   long routes 418 MHz, and dropping the minimum filter caps, which the wire now outweighs,
+   413 MHz with the final 4.8 kohm loads.
+4. With Rbd at 330 ohm more of the tone reached vbdet and was rectified in Qb, which lowered
+   Qdm's base: dm moved by 201 uV (0.098 dB). Cvb, 150 fF at vbdet, brings it to 55 uV
+   (0.014 dB).
+5. The four-unit Qd and its wiring lowered the effective coupling from 0.149 to 0.116, which puts
+   a 12 dB gain at 85 C under the tester's u floor of 0.1 (the known-gain test of the tester
+   procedure). Ccd and Ccm went from 8 to 11 fF, and the coupling is 0.14903 again.
+6. With Rfeed = RL / 0.72 and 4.5 kohm loads the least sample was 0.397 V (slow_hot), but one
+   sample put dm at 1.513 V at fast_cold. RL / 0.745 with 4.8 kohm loads centres the samples
+   (table above) at the same current.
 
 Strap resistance in the bias mirrors
 ------------------------------------
@@ -248,6 +383,12 @@ whole core, and each fix is in the script.
      - The bridge was narrower than the new top plate. It is now as wide as the plate.
    * - detector dummies of two emitters
      - The tie strip fell between the emitter fingers. It now lands on the first emitter.
+   * - M3.b and M4.b in the detector's middle channel
+     - A diode unit's base via and the unit below's collector via, both on vbdet, sat 0.2 um
+       apart. They share one pad.
+   * - TM1.a at the detector's gnd_dc spine and det_in strap
+     - The TopVia1 pad stood out of the spine's end, and the strap began at the middle of Ccd's
+       top plate. The spine runs past the via and the strap covers the whole plate.
 
 The route lengths from each device terminal to its pin are written by the script to
 ``build/layout/routes.txt``, and ``tools/routes.py`` turns them into the straps of
@@ -448,6 +589,11 @@ in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` a
      - 14.6
      -
      - 45.7
+   * - dethead (at commit bfbf75c)
+     - 0.7
+     - 1.8
+     -
+     - (no bench)
    * - infer (small-signal deck and the transient through tap_ctrl)
      - 167 to 233
      - 209
@@ -493,6 +639,10 @@ in the run of ``make signoff`` at commit 4186837, and its corners and ``mode`` a
      -
      -
      - (no bench)
+
+With the detector of commit bfbf75c, ``infer`` took 211 to 273 s at tt over its nominal run and
+12 samples and 312 s at slow_hot (``signoff sim ... infer --corner C``), since its loaded pin now
+has a time constant of 3.7 to 4.3 ns at tt and 5.0 ns at slow_hot.
 
 Most of a run is now the 16 ``infer`` runs, about 55 CPU minutes, because the transient through
 tap_ctrl runs under the lower step tolerance that XSPICE sets and must first wait out tap_ctrl's
