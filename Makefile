@@ -28,6 +28,7 @@ pytest:
 
 signoff: netlist layout logic
 	signoff run signoff/tap_core.toml
+	signoff run signoff/tap_frame.toml
 	signoff run signoff/prism_tap.toml
 
 test: pytest signoff
@@ -59,7 +60,8 @@ datasheet:
 .PHONY: layout layout-png routes
 LAYOUT_DEPS := layout/pcells.py layout/tap_core.tcl build/xschem/tap_core.spice
 
-layout: build/layout/tap_core.gds build/layout/routes.inc build/extracted/tap_core_merged.spice build/layout/tap_frame.gds
+layout: build/layout/tap_core.gds build/layout/routes.inc build/extracted/tap_core_merged.spice build/layout/tap_frame.gds \
+	build/layout/strap_net.inc build/frame/tap_frame.sch
 
 # the extracted tap_core that the sign-off simulates: Magic's netlist, with the fingers of
 # each MOS merged into one instance, which runs about four times faster
@@ -92,6 +94,27 @@ build/layout/tap_frame.gds: layout/tap_frame.py layout/frame.py layout/plan.py
 	@mkdir -p build/layout
 	@rm -f $@
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -n sg13g2 -zz -r layout/tap_frame.py -rd out=build/layout
+
+# the frame's schematic, symbol and testbench as the plan gives them, for the [[rebuilt]] check
+build/frame/tap_frame.sch: tools/frame_schematic.py layout/plan.py layout/frame.py
+	python3 tools/frame_schematic.py build/frame
+
+# the floorplan: tap_core and tap_frame placed, the footprints sized from spice/network.inc and
+# every strap drawn; then each strap's inductance and capacitance from its drawn length and width
+FLOORPLAN_DEPS := layout/floorplan.py layout/router.py layout/footprint.py layout/plan.py spice/network.inc
+
+build/layout/floorplan.gds: build/layout/tap_core.gds build/layout/tap_frame.gds $(FLOORPLAN_DEPS)
+	@rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -n sg13g2 -zz -r layout/floorplan.py \
+		-rd core=build/layout/tap_core.gds -rd frame=build/layout/tap_frame.gds -rd network=spice/network.inc -rd out=$@
+	@test -s $@ || { echo "floorplan: no $@"; exit 1; }
+
+build/layout/strap_net.inc: build/layout/floorplan.gds tools/straps.py
+	$(or $(PYTHON_EXE),python3) tools/straps.py $< build/layout/straps.inc $@
+
+.PHONY: straps
+straps: build/layout/strap_net.inc
+	cp build/layout/straps.inc build/layout/strap_net.inc spice/
 
 build/extracted/tap_frame.spice: build/layout/tap_frame.gds build/xschem/tap_frame.spice
 	signoff extract signoff/tap_frame.toml tap_frame

@@ -18,8 +18,6 @@ vtop_vb3 vb3_top 0 dc 0 ac {sites_ac}
 vbot_vb3 vb3_bot 0 dc 0
 vtop_vcas2 vcas2_top 0 dc 0 ac {sites_ac}
 vbot_vcas2 vcas2_bot 0 dc 0
-vtop_vcas2b vcas2b_top 0 dc 0 ac {sites_ac}
-vbot_vcas2b vcas2b_bot 0 dc 0
 vtop_vcc2 vcc2_top 0 dc 0 ac {sites_ac}
 vbot_vcc2 vcc2_bot 0 dc 0
 vtop_vcc_core vcc_core_top 0 dc 0 ac {sites_ac}
@@ -38,58 +36,33 @@ vmetal_gnd_s2 gnd_s2 0 dc 0 ac {metal_ac}
 vfeed_r_feed1 r_feed1_a 0 dc 0 ac {sites_ac}
 vend_r_feed1 r_feed1_b 0 dc 0
 vsub sub 0 dc 0
-xframe rf_in rf_out vcc vdd_dig sub test iref 0 gnd_o gnd_s1 gnd_s2 vb1_top vb1_bot vcas1_top vcas1_bot vcc1_top vcc1_bot vb3_top vb3_bot vcas2_top vcas2_bot vcas2b_top vcas2b_bot vcc2_top vcc2_bot vcc_core_top vcc_core_bot vcc_pad_top vcc_pad_bot r_feed1_a r_feed1_b tap_frame
+xframe rf_in rf_out vcc vdd_dig sub test iref 0 gnd_o gnd_s1 gnd_s2 vb1_top vb1_bot vcas1_top vcas1_bot vcc1_top vcc1_bot vb3_top vb3_bot vcas2_top vcas2_bot vcc2_top vcc2_bot vcc_core_top vcc_core_bot vcc_pad_top vcc_pad_bot r_feed1_a r_feed1_b tap_frame
 
 .control
 set num_threads=1
 ac dec 1 1g 100g
 let w1 = 2*pi*frequency[0]
 let w2 = 2*pi*frequency[2]
-let i_vb1 = -i(vtop_vb1)
-let v_vb1 = v(xframe.vb1_snub)
-let cs_vb1 = -real(i_vb1[0])/(w1*imag(v_vb1[0]))
-let cu_vb1 = imag(i_vb1[0])/w1 - cs_vb1*real(v_vb1[0])
-let snub_ohm_vb1 = real((1 - v_vb1[2])/(i_vb1[2] - j(w2*real(cu_vb1))))
-let i_vcas1 = -i(vtop_vcas1)
-let v_vcas1 = v(xframe.vcas1_snub)
-let cs_vcas1 = -real(i_vcas1[0])/(w1*imag(v_vcas1[0]))
-let cu_vcas1 = imag(i_vcas1[0])/w1 - cs_vcas1*real(v_vcas1[0])
-let snub_ohm_vcas1 = real((1 - v_vcas1[2])/(i_vcas1[2] - j(w2*real(cu_vcas1))))
-let i_vcc1 = -i(vtop_vcc1)
-let v_vcc1 = v(xframe.vcc1_snub)
-let cs_vcc1 = -real(i_vcc1[0])/(w1*imag(v_vcc1[0]))
-let cu_vcc1 = imag(i_vcc1[0])/w1 - cs_vcc1*real(v_vcc1[0])
-let snub_ohm_vcc1 = real((1 - v_vcc1[2])/(i_vcc1[2] - j(w2*real(cu_vcc1))))
 let i_vb3 = -i(vtop_vb3)
 let v_vb3 = v(xframe.vb3_snub)
 let cs_vb3 = -real(i_vb3[0])/(w1*imag(v_vb3[0]))
 let cu_vb3 = imag(i_vb3[0])/w1 - cs_vb3*real(v_vb3[0])
 let snub_ohm_vb3 = real((1 - v_vb3[2])/(i_vb3[2] - j(w2*real(cu_vb3))))
-let i_vcas2 = -i(vtop_vcas2)
-let v_vcas2 = v(xframe.vcas2_snub)
-let cs_vcas2 = -real(i_vcas2[0])/(w1*imag(v_vcas2[0]))
-let cu_vcas2 = imag(i_vcas2[0])/w1 - cs_vcas2*real(v_vcas2[0])
-let snub_ohm_vcas2 = real((1 - v_vcas2[2])/(i_vcas2[2] - j(w2*real(cu_vcas2))))
-let i_vcas2b = -i(vtop_vcas2b)
-let v_vcas2b = v(xframe.vcas2b_snub)
-let cs_vcas2b = -real(i_vcas2b[0])/(w1*imag(v_vcas2b[0]))
-let cu_vcas2b = imag(i_vcas2b[0])/w1 - cs_vcas2b*real(v_vcas2b[0])
-let snub_ohm_vcas2b = real((1 - v_vcas2b[2])/(i_vcas2b[2] - j(w2*real(cu_vcas2b))))
 let i_vcc2 = -i(vtop_vcc2)
 let v_vcc2 = v(xframe.vcc2_snub)
 let cs_vcc2 = -real(i_vcc2[0])/(w1*imag(v_vcc2[0]))
 let cu_vcc2 = imag(i_vcc2[0])/w1 - cs_vcc2*real(v_vcc2[0])
 let snub_ohm_vcc2 = real((1 - v_vcc2[2])/(i_vcc2[2] - j(w2*real(cu_vcc2))))
-let i_vcc_core = -i(vtop_vcc_core)
-let v_vcc_core = v(xframe.vcc_core_snub)
-let cs_vcc_core = -real(i_vcc_core[0])/(w1*imag(v_vcc_core[0]))
-let cu_vcc_core = imag(i_vcc_core[0])/w1 - cs_vcc_core*real(v_vcc_core[0])
-let snub_ohm_vcc_core = real((1 - v_vcc_core[2])/(i_vcc_core[2] - j(w2*real(cu_vcc_core))))
 let i_vcc_pad = -i(vtop_vcc_pad)
 let v_vcc_pad = v(xframe.vcc_pad_snub)
 let cs_vcc_pad = -real(i_vcc_pad[0])/(w1*imag(v_vcc_pad[0]))
 let cu_vcc_pad = imag(i_vcc_pad[0])/w1 - cs_vcc_pad*real(v_vcc_pad[0])
 let snub_ohm_vcc_pad = real((1 - v_vcc_pad[2])/(i_vcc_pad[2] - j(w2*real(cu_vcc_pad))))
+let cu_vb1 = imag(-i(vtop_vb1)[0])/w1
+let cu_vcas1 = imag(-i(vtop_vcas1)[0])/w1
+let cu_vcc1 = imag(-i(vtop_vcc1)[0])/w1
+let cu_vcas2 = imag(-i(vtop_vcas2)[0])/w1
+let cu_vcc_core = imag(-i(vtop_vcc_core)[0])/w1
 let site_pf_vb1 = real(cu_vb1)*1e12
 print site_pf_vb1
 let site_pf_vcas1 = real(cu_vcas1)*1e12
@@ -98,8 +71,6 @@ let site_pf_vcc1 = real(cu_vcc1)*1e12
 print site_pf_vcc1
 let site_pf_vcas2 = real(cu_vcas2)*1e12
 print site_pf_vcas2
-let site_pf_vcas2b = real(cu_vcas2b)*1e12
-print site_pf_vcas2b
 let site_pf_vcc2 = real(cu_vcc2)*1e12
 print site_pf_vcc2
 let site_pf_vcc_core = real(cu_vcc_core)*1e12
@@ -113,12 +84,6 @@ end
 if site_pf_vcc1 lt site_pf
   let site_pf = site_pf_vcc1
 end
-if site_pf_vcas2 lt site_pf
-  let site_pf = site_pf_vcas2
-end
-if site_pf_vcas2b lt site_pf
-  let site_pf = site_pf_vcas2b
-end
 if site_pf_vcc2 lt site_pf
   let site_pf = site_pf_vcc2
 end
@@ -128,49 +93,13 @@ end
 print site_pf
 let feed_ohm_r_feed1 = 1/real(-i(vfeed_r_feed1)[0])
 print feed_ohm_r_feed1
-let snub_ohm_min = snub_ohm_vb1
-let snub_ohm_max = snub_ohm_vb1
-if snub_ohm_vcas1 lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vcas1
-end
-if snub_ohm_vcas1 gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vcas1
-end
-if snub_ohm_vcc1 lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vcc1
-end
-if snub_ohm_vcc1 gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vcc1
-end
-if snub_ohm_vb3 lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vb3
-end
-if snub_ohm_vb3 gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vb3
-end
-if snub_ohm_vcas2 lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vcas2
-end
-if snub_ohm_vcas2 gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vcas2
-end
-if snub_ohm_vcas2b lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vcas2b
-end
-if snub_ohm_vcas2b gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vcas2b
-end
+let snub_ohm_min = snub_ohm_vb3
+let snub_ohm_max = snub_ohm_vb3
 if snub_ohm_vcc2 lt snub_ohm_min
   let snub_ohm_min = snub_ohm_vcc2
 end
 if snub_ohm_vcc2 gt snub_ohm_max
   let snub_ohm_max = snub_ohm_vcc2
-end
-if snub_ohm_vcc_core lt snub_ohm_min
-  let snub_ohm_min = snub_ohm_vcc_core
-end
-if snub_ohm_vcc_core gt snub_ohm_max
-  let snub_ohm_max = snub_ohm_vcc_core
 end
 if snub_ohm_vcc_pad lt snub_ohm_min
   let snub_ohm_min = snub_ohm_vcc_pad
@@ -178,14 +107,8 @@ end
 if snub_ohm_vcc_pad gt snub_ohm_max
   let snub_ohm_max = snub_ohm_vcc_pad
 end
-print snub_ohm_vb1
-print snub_ohm_vcas1
-print snub_ohm_vcc1
 print snub_ohm_vb3
-print snub_ohm_vcas2
-print snub_ohm_vcas2b
 print snub_ohm_vcc2
-print snub_ohm_vcc_core
 print snub_ohm_vcc_pad
 print snub_ohm_min
 print snub_ohm_max

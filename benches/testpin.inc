@@ -1,8 +1,5 @@
-* prism-tap test pin as every bench loads it: pad, ESD diodes and the tester
-* The kit's bondpad model is an empty placeholder, so cpad carries the pad's own 72 fF
-* (the default 80 um octagon, Metal3 to TopMetal2, from the kit's extraction table).
-xpad test bondpad
-cpad test 0 72f
+* prism-tap test pin as every bench loads it: the kit's ESD diodes and the tester
+* The pad itself is drawn in tap_frame, so its capacitance comes from the extraction.
 xesd_vdd vcc test 0 diodevdd_2kv
 xesd_vss vcc test 0 diodevss_2kv
 

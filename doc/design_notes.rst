@@ -942,3 +942,70 @@ case was added. The first schematic's crossings (``sp`` and ``op`` only) held as
 
 Power at the ff, 1.9 V, 85 C crossing is not judged (the power row holds at tt); it is listed
 because it is the highest here.
+
+Floorplan ground returns
+------------------------
+
+The floorplan (``layout/plan.py``, drawn by ``layout/floorplan.py``) places tap_core and tap_frame
+with the RF pad groups at the outer pad positions, reserves the four inductor footprints and
+draws 46 straps. Each strap is drawn as listed through its via points on one metal; the maze
+router (``layout/router.py``) serves only straps listed without via points, and the floorplan's
+check then rejects any strap that touches tap_core's metal away from its ends, another net's
+strap on its metal, a footprint or another net's frame piece. ``tools/straps.py`` turns the drawn
+lengths and widths into ``spice/straps.inc`` and ``spice/strap_net.inc`` (``make straps``), so no
+strap value in tap_amp is written by hand. tap_frame as drawn from the same plan ends SIGNOFF PASS
+on ``signoff/tap_frame.toml`` (DRC, LVS, and its site row).
+
+Design failures met on the way, with their fixes:
+
+- The rf_in and rf_out pads overlapped their ground plates by 1 um, which would have shorted
+  them in tap_frame. Fix: rf_in to (-120, 130.85) and rf_out to (320, 196).
+- The feed resistor r_feed1 changed from rppd to rsil (2 ohm in rppd would be 100 um wide), and
+  the strap stack drawn for a short rppd landed on the rsil's body: DRC M5.c1 and an LVS open at
+  both ends. Fix: the stack is now placed from each contact bar's outer edge outward, in a 24 um
+  box.
+- The router at a 2 um grid found no path for 15 straps, at about 26 s a pass. Fix: every strap
+  near the core lists its via points and is drawn as listed; the geometric check decides.
+- The first e1 and gs2 straps started at the pin labels and ran over the pins' own metal, which
+  counted the comb as strap (16.4 pH for e1). Fix: both start at the edge of their pin's metal,
+  and the gnd_s1 and gnd_s2 plates are drawn up to the TopMetal2 that is free beside the pins
+  (e1 2.2 pH, gs2 1.5 pH).
+- The robust bench read a case line that an ngspice note had split ("dNote: Starting dynamic
+  gmin stepping ... elta = 4.6"). Fix: notes are taken out of the log before the cases are read,
+  with a test.
+
+The open failure. With the drawn straps the amplifier does not work. The straps that return each
+stage to its pad ground are long because the stage taps sit deep inside tap_core and the pad
+grounds sit at the outer pad positions: gs1 (gnd_s1 to the input pad ground) 102.1 pH, gs2_o
+(gnd_s2 to the output pad ground) 97.8 pH, the join between the two pad grounds 214.5 pH, gdc
+72.2 pH. At 60 GHz 100 pH is 38 ohm. An AC run of the ``sp`` deck at tt (scratch, outside CI)
+puts gnd_s1 at 0.64 of the rf_in pad's swing, so stage 1 works against its own ground.
+
+Attempts and figures (``sp`` bench at tt on the extracted core with the straps from the drawing,
+``signoff sim signoff/prism_tap.toml sp --corner tt``, except where said):
+
+1. As drawn: S21 -22.9 dB, S11 -1.5 dB, K -0.60, |Delta| 1.28.
+2. Ground taps opened up (the e1 and gs2 fix above): S21 -25.0 dB, K -0.82, |Delta| 4.6. The
+   long returns dominate.
+3. Network search over the inductor models on the floorplan's netlist
+   (``tools/size_network.py --inductors-only --core build/extracted/tap_core_merged.spice
+   --iterations 60 --no-write``, its own decks, 60 Nelder-Mead steps): cost from 1843 to 1513,
+   S21 -4.9 dB and K -0.35 at tt, K 0.54 at slow_hot. No inductor set recovers the gain.
+
+Analysis. The same tt deck with every ground-kind strap scaled (scratch runs, outside CI):
+x0.3 gives S21 -3.4 dB and K 0.17; x0.2 gives 7.2 dB and K 1.14; x0.1 gives 15.2 dB and K 1.18;
+x0.05 gives 20.4 dB and K 1.63, with S11 and ripple still off until the network is searched
+again. The ground returns must come down about tenfold, to a few pH each. Widening them cannot
+do it: a 40 um TopMetal2 strap has about 0.26 pH/um against 0.44 pH/um at 14 um, and the exits
+from the taps are boxed in by tap_core's own metal (gnd_s1 leaves upward through a gap about
+12 um wide and 37 um long before it clears the core). The next floorplan step is therefore
+structural: the RF pad groups and a ground plane beside the stage taps, which means moving
+tap_core's ground taps to its edge, as the plan's pin moves ask. The rows that follow from this
+stand in signoff/pending with these figures.
+
+Other benches on the floorplan's netlist at tt (one run each): ``op`` power 37.8 mW, Vce max
+1.27 V, sense error 0.09 %; ``dethead`` least 0.36 V over the 12 samples; ``mode`` every row met;
+``kick`` ring -48.5 dB; ``compress`` gain drop -1.48 dB (expansion). The ``mode`` bench at
+fast_cold ran for more than 24 CPU minutes without ending on the unstable amplifier, and the
+whole sign-off of prism_tap was stopped there; its CPU time and the wall time of a whole CI run
+on the floorplan's netlist are not measured yet.

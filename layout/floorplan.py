@@ -10,8 +10,9 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import footprint  # noqa: E402
 import plan  # noqa: E402
+import router  # noqa: E402
 
-METALS = {"TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+METALS = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 # The footprint's winding on TopMetal2 and its shield and return ring on TopMetal1, inside an
 # outline on IND (27/0), the layer that marks an inductor's area in the kit's decks
 WINDING_LAYER = (134, 0)
@@ -98,7 +99,8 @@ def draw_footprints(layout, cell, network):
 
 
 def resolve(reference, core_pins, frame_pins, ports):
-    """(netlist node, (x, y)) of a strap end."""
+    """(netlist node, place) of a strap end: its pin (x, y), or for a ground plate named
+    without a point the plate's box (x1, y1, x2, y2), which the strap may end anywhere in."""
     place = None
     if "@" in reference:
         reference, at = reference.split("@")
@@ -114,33 +116,137 @@ def resolve(reference, core_pins, frame_pins, ports):
         raise FloorplanError(f"strap end '{reference}' is not core., frame. or fp.")
     if rest not in table:
         raise FloorplanError(f"strap end '{reference}': no such pin or port")
+    if place is None and kind == "frame" and rest in plan.PLATES:
+        place = plan.PLATES[rest]
     return node, place or table[rest]
 
 
-def draw_straps(layout, cell, core_pins, frame_pins, ports):
-    drawn = {}
-    for name, kind, start, end, metal, width, waypoints in plan.STRAPS:
-        if name in drawn:
-            raise FloorplanError(f"strap {name} is drawn twice")
+def router_for(layout, core_cell, outlines):
+    """The maze router with the core's metal and the footprints as obstacles on every metal, and
+    the frame's pieces: a pad or plate is open to its own net, a site or resistor only at its pins."""
+    dbu = layout.dbu
+    keep_out = pya.Region()
+    for outline in outlines.values():
+        keep_out.insert(outline.to_itype(dbu))
+    static = {}
+    for metal, layer in METALS.items():
+        static[metal] = pya.Region(core_cell.begin_shapes_rec(layout.layer(*layer))).merged() + keep_out
+    pieces = []
+    for name in plan.PADS:
+        net = plan.PAD_NET.get(name, name)
+        pieces.append((net, pya.Region(pya.DBox(*plan.pad_box(name)).to_itype(dbu))))
+    for name, box in plan.PLATES.items():
+        pieces.append((name, pya.Region(pya.DBox(*box).to_itype(dbu))))
+    for box in [plan.site_box(name) for name in plan.SITES] + [plan.resistor_box(name) for name in plan.RESISTORS]:
+        pieces.append((None, pya.Region(pya.DBox(*box).to_itype(dbu))))
+    boxes = [shape.bbox() for _, shape in pieces] + [core_cell.bbox()] + [o.to_itype(dbu).bbox() for o in outlines.values()]
+    x1 = min(b.left for b in boxes) * dbu - 40
+    y1 = min(b.bottom for b in boxes) * dbu - 40
+    x2 = max(b.right for b in boxes) * dbu + 40
+    y2 = max(b.top for b in boxes) * dbu + 40
+    return router.Router(dbu, (x1, y1, x2, y2), static, pieces)
+
+
+def draw_straps(layout, cell, core_pins, frame_pins, ports, core_cell, outlines):
+    """Each strap of the plan, routed where it lists no waypoints, drawn with its two nets."""
+    listed = []
+    for entry in plan.STRAPS:
+        name, kind, start, end, metals, width = entry[:6]
+        hints = entry[6] if len(entry) > 6 else {}
+        if isinstance(hints, list):
+            hints = {"lead": hints}
+        hints = {"lead": hints.get("lead", []), "via": hints.get("via", [])}
         node_a, point_a = resolve(start, core_pins, frame_pins, ports)
         node_b, point_b = resolve(end, core_pins, frame_pins, ports)
-        points = [point_a]
-        for x, y in [*waypoints, point_b]:
-            # a small misalignment with a pin turns into a short jog, so every segment stays square
-            last_x, last_y = points[-1]
-            if abs(x - last_x) > 0.005 and abs(y - last_y) > 0.005:
-                if abs(y - last_y) < abs(x - last_x):
-                    points.append((x, last_y))
-                else:
-                    points.append((last_x, y))
-            points.append((x, y))
+        if len(point_a) == 4:
+            if len(point_b) == 2:
+                node_a, point_a, node_b, point_b = node_b, point_b, node_a, point_a
+            else:
+                point_a = nearest_inside(point_a, point_b, width)
+        listed.append((name, kind, node_a, point_a, node_b, point_b,
+                       (metals,) if isinstance(metals, str) else tuple(metals), width, hints))
+    order = list(range(len(listed)))
+    for attempt in range(ROUTE_PASSES):
+        drawn, unrouted = route_all(layout, core_cell, outlines, [listed[i] for i in order])
+        if not unrouted:
+            break
+        # the straps that found no path go first in the next pass, in their listed order
+        failed = [i for i in order if listed[i][0] in unrouted]
+        order = failed + [i for i in order if i not in failed]
+    cell_shapes(layout, cell, drawn)
+    return drawn, [f"strap {name}: {error}" for name, error in unrouted.items()]
+
+
+def nearest_inside(box, other, width):
+    """The point of a box, a half width inside its edges, nearest to the other box's centre."""
+    x1, y1, x2, y2 = box
+    cx, cy = (other[0] + other[2]) / 2, (other[1] + other[3]) / 2
+    half = width / 2
+    return (min(max(cx, x1 + half), x2 - half), min(max(cy, y1 + half), y2 - half))
+
+
+# passes of the router; after each, the straps left without a path are routed first
+ROUTE_PASSES = 2
+
+
+def route_all(layout, core_cell, outlines, listed):
+    maze = router_for(layout, core_cell, outlines)
+    drawn, unrouted = {}, {}
+    for name, kind, node_a, point_a, node_b, point_b, metals, width, hints in listed:
+        if name in drawn or name in unrouted:
+            raise FloorplanError(f"strap {name} is listed twice")
+        # a lead leaves the pin along the listed points over the pin's own metal; the router goes
+        # on through the listed via points in turn to the far end
+        lead = router.square([point_a, *hints["lead"]]) if hints["lead"] else [point_a]
+        stops = list(hints["via"]) + [point_b]
+        ends = tuple(p for p in (point_a, point_b) if len(p) == 2)
+        if hints["lead"] and not hints["via"] and tuple(lead[-1]) == tuple(point_b):
+            metal, points = metals[0], lead
+        elif hints["via"]:
+            # a strap with listed via points is drawn through them as listed, on its first metal,
+            # and only the check below decides whether it is clear
+            last = hints["via"][-1]
+            if len(point_b) == 4:
+                point_b = nearest_inside(point_b, (*last, *last), width)
+            metal = metals[0]
+            points = router.corners(router.square([*lead, *hints["via"], point_b]))
+        else:
+            choices = metals[:1] if hints["lead"] else metals
+            found, errors = [], []
+            for metal in choices:
+                points, here = list(lead), lead[-1]
+                try:
+                    for stop in stops:
+                        _, leg = maze.route({node_a, node_b}, (metal,), width, here, stop, ends)
+                        points += leg[1:]
+                        here = leg[-1]
+                except router.RouteError as error:
+                    errors.append(f"{metal}: {error}")
+                    continue
+                points = router.corners(points)
+                found.append((router.length(points) + router.BEND_UM * (len(points) - 2), metal, points))
+                if hints["via"]:
+                    break
+            if not found:
+                unrouted[name] = "; ".join(errors)
+                continue
+            cost, metal, points = found[0]
+            for other_cost, other_metal, other_points in found[1:]:
+                if other_cost < 0.9 * cost:
+                    cost, metal, points = other_cost, other_metal, other_points
+        maze.add({node_a, node_b}, metal, width, points)
+        drawn[name] = (kind, node_a, node_b, metal, width, points, lead)
+    return drawn, unrouted
+
+
+def cell_shapes(layout, cell, drawn):
+    """Each drawn strap as a path with its name, kind and nets, and its name as a note."""
+    for name, (kind, node_a, node_b, metal, width, points, lead) in drawn.items():
         shape = insert_path(cell, layout, METALS[metal], width, points)
         for key, value in zip(STRAP_KEYS, (name, kind, node_a, node_b)):
             shape.set_property(key, value)
         middle = points[len(points) // 2]
         cell.shapes(layout.layer(*NOTE_LAYER)).insert(pya.DText(name, pya.DTrans(pya.DPoint(*middle))).to_itype(layout.dbu))
-        drawn[name] = (node_a, node_b, metal, width, points)
-    return drawn
 
 
 def preview_frame(layout, cell):
@@ -163,9 +269,9 @@ def region_of(shapes_or_box, layout):
     return region
 
 
-def end_windows(points, layout):
+def end_windows(points, layout, width=0.0):
     windows = pya.Region()
-    reach = int(round(END_CLEARANCE_UM / layout.dbu))
+    reach = int(round((END_CLEARANCE_UM + width / 2) / layout.dbu))
     for x, y in (points[0], points[-1]):
         px, py = int(round(x / layout.dbu)), int(round(y / layout.dbu))
         windows.insert(pya.Box(px - reach, py - reach, px + reach, py + reach))
@@ -190,14 +296,20 @@ def piece_boxes():
     return boxes
 
 
+def where(region, dbu):
+    """The box of an overlap in um, for the message."""
+    box = region.bbox()
+    return f"({box.left * dbu:.1f}, {box.bottom * dbu:.1f})-({box.right * dbu:.1f}, {box.top * dbu:.1f})"
+
+
 def check(layout, top, core_cell, drawn, outlines):
     """Straps that would short to other metal, to each other, or cross a footprint or a piece."""
     problems = []
     dbu = layout.dbu
     strap_regions = {}
-    for name, (node_a, node_b, metal, width, points) in drawn.items():
+    for name, (kind, node_a, node_b, metal, width, points, lead) in drawn.items():
         path = pya.DPath([pya.DPoint(x, y) for x, y in points], width).to_itype(dbu)
-        strap_regions[name] = (pya.Region(path.polygon()), metal, {node_a, node_b}, points)
+        strap_regions[name] = (pya.Region(path.polygon()), metal, {node_a, node_b}, points, lead, width)
     core_metal = {metal: pya.Region(core_cell.begin_shapes_rec(layout.layer(*layer))).merged()
                   for metal, layer in METALS.items()}
     core_any = pya.Region()
@@ -207,26 +319,37 @@ def check(layout, top, core_cell, drawn, outlines):
             core_any += pya.Region(core_cell.begin_shapes_rec(index))
     core_any.merge()
     boxes = piece_boxes()
+    # nets of sites and resistors, whose pieces hold two nets and are entered only at the pins
+    multiple = {f"{n}_{end}" for n in plan.SITES for end in ("top", "bot")}
+    multiple |= {f"{n}_{end}" for n in plan.RESISTORS for end in ("a", "b")}
     names = sorted(strap_regions)
     for index, name in enumerate(names):
-        region, metal, nets, points = strap_regions[name]
-        windows = end_windows(points, layout)
-        if not (region & core_metal[metal] - windows).is_empty():
-            problems.append(f"{name} runs over tap_core's {metal} away from its ends")
+        region, metal, nets, points, lead, width = strap_regions[name]
+        windows = end_windows(points, layout, width)
+        if len(lead) > 1:
+            # a listed lead-out runs over its own pin's metal in the core
+            windows += pya.Region(pya.DPath([pya.DPoint(x, y) for x, y in lead], width).to_itype(dbu).polygon())
+        over = region & core_metal[metal] - windows
+        if not over.is_empty():
+            problems.append(f"{name} runs over tap_core's {metal} away from its ends, at {where(over, dbu)}")
         for other in names[index + 1:]:
-            other_region, other_metal, other_nets, _ = strap_regions[other]
+            other_region, other_metal, other_nets = strap_regions[other][:3]
             if other_metal == metal and not (nets & other_nets) and not (region & other_region).is_empty():
                 problems.append(f"{name} and {other} overlap on {metal}")
         for footprint_name, outline in outlines.items():
             area = pya.Region(outline.to_itype(dbu))
-            if not (region & area - windows).is_empty():
-                problems.append(f"{name} crosses the footprint of {footprint_name}")
+            over = region & area - windows
+            if not over.is_empty():
+                problems.append(f"{name} crosses the footprint of {footprint_name} at {where(over, dbu)}")
         for net, net_boxes in boxes.items():
-            if net in nets:
+            if net in nets and net not in multiple:
                 continue
             for x1, y1, x2, y2 in net_boxes:
-                if not (region & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
-                    problems.append(f"{name} crosses the frame piece of {net}")
+                overlap = region & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))
+                if net in multiple:
+                    overlap -= windows
+                if not overlap.is_empty():
+                    problems.append(f"{name} crosses the frame piece of {net} at {where(overlap, dbu)}")
                     break
     for first, second in [(a, b) for i, a in enumerate(outlines) for b in list(outlines)[i + 1:]]:
         if not (pya.Region(outlines[first].to_itype(dbu)) & pya.Region(outlines[second].to_itype(dbu))).is_empty():
@@ -277,8 +400,8 @@ def main():
     if missing:
         raise FloorplanError(f"tap_frame has no pin {', '.join(missing)}")
     ports, outlines = draw_footprints(layout, top, network)
-    drawn = draw_straps(layout, top, core_pins, frame_pins, ports)
-    problems = check(layout, top, layout.cell("tap_core"), drawn, outlines)
+    drawn, problems = draw_straps(layout, top, core_pins, frame_pins, ports, layout.cell("tap_core"), outlines)
+    problems += check(layout, top, layout.cell("tap_core"), drawn, outlines)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
     if problems:

@@ -17,7 +17,7 @@ def snubber_net(name):
 def devices():
     """[(piece, name, model, (first net, second net), {w, l in um})] of every device in tap_frame.
 
-    A cap_cmim's first net is its top plate, an rppd's body is the net sub."""
+    A cap_cmim's first net is its top plate, a resistor's body is the net sub."""
     found = []
     for name, site in plan.SITES.items():
         top, bottom = f"{name}_top", f"{name}_bot"
@@ -25,13 +25,13 @@ def devices():
             found.append((name, f"c_{name}_{unit + 1}", "cap_cmim", (top, bottom),
                           {"w": plan.UNIT_UM, "l": plan.UNIT_UM}))
         if site["snubber"]:
-            width, length = plan.rppd_size(site["snubber"]["ohm"])
+            width, length = plan.resistor_size(site["snubber"]["ohm"])
             side = site["snubber"]["side"]
-            found.append((name, f"r_{name}_snub", "rppd", (top, snubber_net(name)), {"w": width, "l": length}))
+            found.append((name, f"r_{name}_snub", plan.RESISTOR_MODEL, (top, snubber_net(name)), {"w": width, "l": length}))
             found.append((name, f"c_{name}_snub", "cap_cmim", (snubber_net(name), bottom), {"w": side, "l": side}))
     for name, resistor in plan.RESISTORS.items():
-        width, length = plan.rppd_size(resistor["ohm"])
-        found.append((name, name, "rppd", (f"{name}_a", f"{name}_b"), {"w": width, "l": length}))
+        width, length = plan.resistor_size(resistor["ohm"])
+        found.append((name, name, plan.RESISTOR_MODEL, (f"{name}_a", f"{name}_b"), {"w": width, "l": length}))
     return found
 
 

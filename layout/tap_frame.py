@@ -93,10 +93,14 @@ class Drawing:
         return sorted(((b.left, b.bottom, b.right, b.top) for b in boxes), key=lambda b: (b[0], b[1]))
 
 
-def rppd_cell(drawing, ohm):
-    width, length = plan.rppd_size(ohm)
-    name = f"rppd_w{width:g}_l{length:g}".replace(".", "p")
-    return drawing.pcell(name, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": "0"}), width, length
+def resistor_cell(drawing, ohm):
+    width, length = plan.resistor_size(ohm)
+    model = plan.RESISTOR_MODEL
+    name = f"{model}_w{width:g}_l{length:g}".replace(".", "p")
+    parameters = {"w": f"{width:g}u", "l": f"{length:g}u"}
+    if model == "rppd":
+        parameters["b"] = "0"
+    return drawing.pcell(name, model, parameters), width, length
 
 
 def cmim_cell(drawing, side):
@@ -105,7 +109,7 @@ def cmim_cell(drawing, side):
 
 
 def strap_bar(drawing, bar, strip, cuts, horizontal):
-    """Via1 to Via4 along an rppd's contact bar, under Metal2 to Metal4 strips."""
+    """Via1 to Via4 along a resistor's contact bar, under Metal2 to Metal4 strips."""
     x1, y1, x2, y2 = bar
     if horizontal:
         drawing.cuts("Metal1", x1 + 0.1, y1, x2 - 0.1, y2)
@@ -148,7 +152,7 @@ def draw_plates(drawing):
 def draw_site(drawing, name):
     """Units and snubber cap on one Metal5 bottom plate, strapped up to a TopMetal2 band at the
     south; the unit top plates under TopMetal2 that reaches the north edge, and the snubber's
-    rppd across the top between that metal and the snubber cap's top plate."""
+    resistor across the top between that metal and the snubber cap's top plate."""
     site = plan.SITES[name]
     x1, y1, x2, y2 = plan.site_box(name)
     margin = plan.SITE_MARGIN_UM
@@ -171,7 +175,12 @@ def draw_site(drawing, name):
     drawing.rect("TopMetal1", left, bottom, right, bottom + 3.0)
     drawing.cuts("TopMetal1", left + 0.5, bottom + 0.5, right - 0.5, bottom + 1.4)
     drawing.rect("TopMetal2", left, bottom, right, bottom + 3.0)
-    drawing.rect("TopMetal2", middle - 2.0, y1, middle + 2.0, bottom + 3.0)
+    top_side, bottom_side = site.get("pins", ("north", "south"))
+    if bottom_side == "south":
+        drawing.rect("TopMetal2", middle - 2.0, y1, middle + 2.0, bottom + 3.0)
+    else:
+        edge, inner = (x1, left) if bottom_side == "west" else (right, x2)
+        drawing.rect("TopMetal2", edge, bottom, inner, bottom + 3.0)
 
     # units; TopMetal2 fingers over the columns, joined by a strip across the top, keep every
     # plate under 30 um so that it needs no slits (Slt.c)
@@ -189,11 +198,15 @@ def draw_site(drawing, name):
         centre = left + column * pitch + plan.UNIT_UM / 2
         drawing.rect("TopMetal2", centre - FINGER_UM / 2, floor, centre + FINGER_UM / 2, strip[1])
     drawing.rect("TopMetal2", left, strip[0], right, strip[1])
-    drawing.rect("TopMetal2", middle - 2.0, strip[1] - 1.0, middle + 2.0, y2)
+    if top_side == "north":
+        drawing.rect("TopMetal2", middle - 2.0, strip[1] - 1.0, middle + 2.0, y2)
+    else:
+        edge, inner = (x1, left) if top_side == "west" else (right, x2)
+        drawing.rect("TopMetal2", edge, strip[0], inner, strip[1])
     if not site["snubber"]:
         return
 
-    # snubber cap, its top plate carried north to the rppd
+    # snubber cap, its top plate carried north to the resistor
     side = site["snubber"]["side"]
     cap_left = left + (columns * pitch if columns else 0.0)
     cap = cmim_cell(drawing, side)
@@ -204,8 +217,8 @@ def draw_site(drawing, name):
     drawing.rect("TopMetal1", plate[0], plate[3] - 1.0, plate[2], ceiling + 2.5)
     drawing.rect("TopMetal1", left, ceiling + 2.0, right, ceiling + 4.0)
 
-    # rppd: its south bar on the snubber node, its north bar on the top net
-    resistor, width, _ = rppd_cell(drawing, site["snubber"]["ohm"])
+    # resistor: its south bar on the snubber node, its north bar on the top net
+    resistor, width, _ = resistor_cell(drawing, site["snubber"]["ohm"])
     trans = drawing.place(resistor, middle - width / 2, ceiling + 4.4)
     south, north = sorted(drawing.shapes_of(resistor, "Metal1", trans), key=lambda b: b[1])
     start, end = south[0], south[2]
@@ -224,12 +237,12 @@ def draw_site(drawing, name):
 
 
 def draw_resistor(drawing, name):
-    """The rppd across the box, its bars running north and south, each strapped up to a
+    """The resistor across the box, its bars running north and south, each strapped up to a
     TopMetal2 strip that reaches its own edge of the box."""
     x1, y1, x2, y2 = plan.resistor_box(name)
-    resistor, width, length = rppd_cell(drawing, plan.RESISTORS[name]["ohm"])
+    resistor, width, length = resistor_cell(drawing, plan.RESISTORS[name]["ohm"])
     if width + 2.0 > y2 - y1:
-        raise SystemExit(f"tap_frame: a {width:g} um rppd does not fit the {y2 - y1:g} um box of {name}")
+        raise SystemExit(f"tap_frame: a {width:g} um resistor does not fit the {y2 - y1:g} um box of {name}")
     xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
     # R270 turns the PCell's bars, south and north, to west and east
     trans = drawing.place(resistor, xc - length / 2, yc + width / 2, 270)
@@ -237,16 +250,23 @@ def draw_resistor(drawing, name):
     low, high = yc - width / 2, yc + width / 2
     for bar, outward in ((west, -1), (east, 1)):
         centre = (bar[0] + bar[2]) / 2
-        strap_bar(drawing, bar, (centre - 0.2, low, centre + 0.2, high), (bar[0], low + 0.1, bar[2], high - 0.1), False)
-        inner, outer = centre - 0.2 * outward, xc + 4.6 * outward
-        drawing.rect("Metal5", inner, low, outer, high)
-        near, far = sorted((xc + 1.6 * outward, xc + 2.6 * outward))
-        drawing.cuts("Metal5", near, low + 0.5, far, high - 0.5)
-        drawing.rect("TopMetal1", xc + 0.85 * outward, low, xc + 5.5 * outward, high)
-        near, far = sorted((xc + 3.5 * outward, xc + 4.9 * outward))
-        drawing.cuts("TopMetal1", near, low + 0.5, far, high - 0.5)
+        strap_bar(drawing, bar, (centre - 0.2, low, centre + 0.2, high), (bar[0], low + 0.3, bar[2], high - 0.3), False)
+        # outward from the bar's outer edge: Metal5 with TopVia1, TopMetal1 with TopVia2, then
+        # TopMetal2 out to the box's edge
+        rim = bar[2] if outward > 0 else bar[0]
+        x_a, x_b = sorted((centre - 0.2 * outward, rim + 3.0 * outward))
+        drawing.rect("Metal5", x_a, low, x_b, high)
+        x_a, x_b = sorted((rim + 1.2 * outward, rim + 2.2 * outward))
+        drawing.cuts("Metal5", x_a, low + 0.5, x_b, high - 0.5)
+        x_a, x_b = sorted((rim + 0.7 * outward, rim + 5.5 * outward))
+        drawing.rect("TopMetal1", x_a, low, x_b, high)
+        x_a, x_b = sorted((rim + 3.4 * outward, rim + 4.8 * outward))
+        drawing.cuts("TopMetal1", x_a, low + 0.5, x_b, high - 0.5)
         edge = x1 if outward < 0 else x2
-        drawing.rect("TopMetal2", xc + 1.1 * outward, low, edge, high)
+        if abs(edge - rim) < 5.5:
+            raise SystemExit(f"tap_frame: the box of {name} leaves no room for its straps")
+        x_a, x_b = sorted((rim + 2.9 * outward, edge))
+        drawing.rect("TopMetal2", x_a, low, x_b, high)
 
 
 def main():

@@ -24,6 +24,8 @@ FOOTPRINT_SCALES = (0.9, 1.1)
 PARAM = re.compile(r"^\.param\s+(strap|route)_(\w+?)=([0-9.eE+-]+)p\b", re.IGNORECASE)
 STRAP_NOTE = re.compile(r"^\*\s*strap\s+(\w+):\s*(signal|ground|supply|bias)\b")
 NETWORK_PARAM = re.compile(r"\b(l_\w+_value)=([0-9.eE+-]+)p")
+# ngspice writes its notes (gmin stepping) unbuffered, so one can land inside a case's line
+NOTE = re.compile(r"Note: [^\n]*\n")
 CASE_LINE = re.compile(r"^\s*robust_case\s+(\S+)\s+k\s*=\s*(\S+)\s+delta\s*=\s*(\S+)\s*$")
 
 
@@ -109,7 +111,7 @@ def control(listed, nominal):
 def worst(log, expected):
     """(least K, its case, largest |Delta|, its case) over the cases the log reports."""
     seen = {}
-    for line in log.splitlines():
+    for line in NOTE.sub("", log).splitlines():
         match = CASE_LINE.match(line)
         if not match:
             continue

@@ -33,15 +33,16 @@ xr_vcas2 core_vcas2 vcas2_c metal_strap l={route_vcas2}
 xr_det_in core_det_in det_c metal_strap l={route_det_in}
 
 * decaps, snubbers, feed resistor, ground plates and pads
-xframe gnd gnd_o gnd_s1 gnd_s2 iref r_feed1_a r_feed1_b rf_in rf_out sub test vb1_bot vb1_top
-+ vb3_bot vb3_top vcas1_bot vcas1_top vcas2_bot vcas2_top vcas2b_bot vcas2b_top vcc vcc1_bot
-+ vcc1_top vcc2_bot vcc2_top vcc_core_bot vcc_core_top vcc_pad_bot vcc_pad_top vdd_dig tap_frame
+xframe rf_in rf_out vcc vdd_dig sub test iref gnd gnd_o gnd_s1 gnd_s2 vb1_top vb1_bot vcas1_top
++ vcas1_bot vcc1_top vcc1_bot vb3_top vb3_bot vcas2_top vcas2_bot vcc2_top vcc2_bot
++ vcc_core_top vcc_core_bot vcc_pad_top vcc_pad_bot r_feed1_a r_feed1_b tap_frame
 
-* inductors on their footprints: input match, interstage, output network
-xl_in l_in_s1 l_in_s2 l_in_g1 l_in_g2 ind4t l={lin}
-xx_is xfmr_p1 xfmr_p2 b3_is xfmr_s2 xfmr_g1 xfmr_g2 xfmr4t lp={lp} ls={ls} k={kx}
-xl_c2 l_c2_s1 l_c2_s2 l_c2_g1 l_c2_g2 ind4t l={lc2}
-xl_out l_out_s1 l_out_s2 l_out_g1 l_out_g2 ind4t l={lout}
+* inductors on their footprints: input match, interstage, output network; each ring is one
+* net, which one strap of the floorplan takes from its g2 end
+xl_in l_in_s1 l_in_s2 l_in_g2 l_in_g2 ind4t l={lin}
+xx_is xfmr_p1 xfmr_p2 b3_is xfmr_s2 xfmr_g2 xfmr_g2 xfmr4t lp={lp} ls={ls} k={kx}
+xl_c2 l_c2_s1 l_c2_s2 l_c2_g2 l_c2_g2 ind4t l={lc2}
+xl_out l_out_s1 l_out_s2 l_out_g2 l_out_g2 ind4t l={lout}
 
 * every strap of the floorplan
 .include spice/strap_net.inc

@@ -73,3 +73,9 @@ def test_control_sets_and_restores_each_value():
     text = robust_bench.control(listed, {"strap_gs1": 25e-12})
     assert "alterparam strap_gs1=3.75e-11" in text and "alterparam strap_gs1=2.5e-11" in text
     assert text.index("3.75e-11") < text.index("echo robust_case") < text.index("2.5e-11")
+
+
+def test_note_inside_a_case_line_is_taken_out():
+    log = ("robust_case a k = 1.5 dNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "elta = 0.5\nrobust_case b k = 0.7 delta = 0.9\n")
+    assert robust_bench.worst(log, ["a", "b"]) == (0.7, "b", 0.9, "b")

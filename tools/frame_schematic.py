@@ -28,9 +28,9 @@ def device_line(name, model, x, y, sizes):
         attributes = f"name={name} model=cap_cmim w={number(sizes['w'])} l={number(sizes['l'])} m=1 spiceprefix=X"
         symbol = "sg13g2_pr/cap_cmim.sym"
     else:
-        attributes = (f"name={name} model=rppd w={number(sizes['w'])} l={number(sizes['l'])} m=1 b=0 body=sub "
+        attributes = (f"name={name} model={model} w={number(sizes['w'])} l={number(sizes['l'])} m=1 b=0 body=sub "
                       "spiceprefix=X")
-        symbol = "sg13g2_pr/rppd.sym"
+        symbol = f"sg13g2_pr/{model}.sym"
     return f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}"
 
 
@@ -79,7 +79,7 @@ def schematic():
         column = 0
         for name, model, nets, sizes in listed:
             if name == f"c_{piece}_snub":
-                # the snubber cap hangs below its rppd, on the rppd's lower wire
+                # the snubber cap hangs below its resistor, on the resistor's lower wire
                 sheet.device(name, model, nets, sizes, (column - 1) * COLUMN, y + 120, top_label=False)
                 continue
             sheet.device(name, model, nets, sizes, column * COLUMN, y)
@@ -179,10 +179,20 @@ def bench():
 
 
 def main():
-    (ROOT / "xschem" / "tap_frame.sch").write_text(schematic())
-    (ROOT / "xschem" / "tap_frame.sym").write_text(symbol())
-    (ROOT / "benches" / "frame.sp").write_text(bench())
+    # with a folder, all three files go there (the [[rebuilt]] check compares them with the
+    # committed ones); without, they go to their places in the project
+    if len(sys.argv) > 2:
+        print("usage: frame_schematic.py [OUT]", file=sys.stderr)
+        return 2
+    out = Path(sys.argv[1]) if len(sys.argv) == 2 else None
+    places = {"tap_frame.sch": ROOT / "xschem", "tap_frame.sym": ROOT / "xschem", "frame.sp": ROOT / "benches"}
+    texts = {"tap_frame.sch": schematic(), "tap_frame.sym": symbol(), "frame.sp": bench()}
+    for name, text in texts.items():
+        folder = out or places[name]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
