@@ -1009,3 +1009,11 @@ Other benches on the floorplan's netlist at tt (one run each): ``op`` power 37.8
 fast_cold ran for more than 24 CPU minutes without ending on the unstable amplifier, and the
 whole sign-off of prism_tap was stopped there; its CPU time and the wall time of a whole CI run
 on the floorplan's netlist are not measured yet.
+
+One CI run from a clean clone with an empty HOME at commit d1a23b1 took 38 min 52 s of wall time
+and 80 CPU minutes on 8 cores, over the 30-minute budget: the ``mode`` bench at fast_cold ran
+into the sign-off's 30-minute time-out on the unstable amplifier. tap_core and tap_frame ended
+SIGNOFF PASS; prism_tap ended SIGNOFF FAIL. The failures were the open rows of signoff/pending
+and the seven mode rows at fast_cold (time-out), and in that clone infer_tran could not open the
+cosim image because its path reached ngspice in lower case. Both are now listed in
+signoff/pending. CI has not been run again since they were added.
