@@ -225,8 +225,6 @@ def route_all(layout, core_cell, outlines, listed):
                     continue
                 points = router.corners(points)
                 found.append((router.length(points) + router.BEND_UM * (len(points) - 2), metal, points))
-                if hints["via"]:
-                    break
             if not found:
                 unrouted[name] = "; ".join(errors)
                 continue
