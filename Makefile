@@ -40,9 +40,10 @@ clean:
 size: netlist
 	python3 tools/size_network.py
 
-# the same search over the inductor models alone, around the extracted core as drawn
-size-extracted: netlist layout
-	python3 tools/size_network.py --inductors-only --core build/extracted/tap_core_merged.spice
+# the same search over the inductor models alone, around the extracted core and frame as drawn
+size-extracted: netlist layout build/extracted/tap_frame.spice
+	python3 tools/size_network.py --inductors-only --core build/extracted/tap_core_merged.spice \
+		--frame build/extracted/tap_frame.spice
 
 # block testbench of the detector and mux at typical, outside the sign-off
 testpath: netlist
@@ -119,8 +120,9 @@ straps: build/layout/strap_net.inc
 build/extracted/tap_frame.spice: build/layout/tap_frame.gds build/xschem/tap_frame.spice
 	signoff extract signoff/tap_frame.toml tap_frame
 
-layout-png: build/layout/tap_core.gds
-	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $< doc/tap_core_layout.png
+layout-png: build/layout/tap_core.gds build/layout/floorplan.gds
+	$(or $(PYTHON_EXE),python3) tools/plot_layout.py build/layout/tap_core.gds doc/tap_core_layout.png
+	$(or $(PYTHON_EXE),python3) tools/plot_layout.py build/layout/floorplan.gds doc/floorplan.png --height 800
 
 # tap_ctrl: the d_cosim image for ngspice, its testbenches and its OpenROAD flow
 .PHONY: logic logic-bench flow

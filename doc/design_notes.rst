@@ -974,7 +974,8 @@ Design failures met on the way, with their fixes:
   gmin stepping ... elta = 4.6"). Fix: notes are taken out of the log before the cases are read,
   with a test.
 
-The open failure. With the drawn straps the amplifier does not work. The straps that return each
+The failure, mended in the next entry (Ground planes beside the stage taps). With these drawn
+straps the amplifier did not work. The straps that return each
 stage to its pad ground are long because the stage taps sit deep inside tap_core and the pad
 grounds sit at the outer pad positions: gs1 (gnd_s1 to the input pad ground) 102.1 pH, gs2_o
 (gnd_s2 to the output pad ground) 97.8 pH, the join between the two pad grounds 214.5 pH, gdc
@@ -1000,8 +1001,8 @@ do it: a 40 um TopMetal2 strap has about 0.26 pH/um against 0.44 pH/um at 14 um,
 from the taps are boxed in by tap_core's own metal (gnd_s1 leaves upward through a gap about
 12 um wide and 37 um long before it clears the core). The next floorplan step is therefore
 structural: the RF pad groups and a ground plane beside the stage taps, which means moving
-tap_core's ground taps to its edge, as the plan's pin moves ask. The rows that follow from this
-stand in signoff/pending with these figures.
+tap_core's ground taps to its edge, as the plan's pin moves ask. The rows that followed from this
+stood in signoff/pending with these figures until that floorplan was drawn.
 
 Other benches on the floorplan's netlist at tt (one run each): ``op`` power 37.8 mW, Vce max
 1.27 V, sense error 0.09 %; ``dethead`` least 0.36 V over the 12 samples; ``mode`` every row met;
@@ -1015,5 +1016,107 @@ and 80 CPU minutes on 8 cores, over the 30-minute budget: the ``mode`` bench at 
 into the sign-off's 30-minute time-out on the unstable amplifier. tap_core and tap_frame ended
 SIGNOFF PASS; prism_tap ended SIGNOFF FAIL. The failures were the open rows of signoff/pending
 and the seven mode rows at fast_cold (time-out), and in that clone infer_tran could not open the
-cosim image because its path reached ngspice in lower case. Both are now listed in
-signoff/pending. CI has not been run again since they were added.
+cosim image because its path reached ngspice in lower case. The time-out went with the unstable
+amplifier; the lower-cased path stays on signoff/pending.
+
+Ground planes beside the stage taps
+-----------------------------------
+
+The floorplan now has a Metal3 ground plane under each stage's taps (gnd_s1, gnd_s2) beside the
+pad grounds of the two RF groups (gnd, gnd_o), each plane slit where it is wider than 30 um.
+tap_core was re-arranged so that stage 1 sits west of the transformer's footprint and its taps
+and stage 2's spine face the planes; stage 1 gained a local bypass of Q2's base (Cb2, vcas1 to
+vcc_s1). The decap sites stand on the planes. The ground returns came down about eightyfold:
+gs1 102.1 to 1.1 pH, gs2_o 97.8 to 1.2 pH, the join between the pad grounds 214.5 to 1.4 pH,
+gdc 72.2 to 6.5 pH. tap_frame as drawn from this plan ends SIGNOFF PASS on
+``signoff/tap_frame.toml`` and tap_core on ``signoff/tap_core.toml`` (both run in the work tree).
+
+Failures met on the way, with their fixes:
+
+- Oscillation near 33 GHz at fast_cold with the first floorplan, which overstressed the
+  cascodes. Cause: the long ground returns of the previous entry. A 2 mA, 2 ps kick into rf_in
+  with the RF off grew into a limit cycle within about 1 ns, and the ``op`` bench (0.6 ns of
+  transient from the operating point) and the ``kick`` bench (1.5 ns, no collector-emitter
+  reading) both ended before it. The new ``swing`` bench runs the kick for 6 ns at every corner
+  with the benches' supply feed (0.5 nH and 0.2 ohm) and holds the largest HBT
+  collector-emitter voltage in the row ``vce_kick``. On the first floorplan it read 1.905 V at
+  fast_cold, on stage 1's cascode Q2 (1.269 V at tt). Fix: the planes above. On this floorplan
+  the kick decays at every corner, and ``vce_kick`` reads 1.272 V at tt, 1.194 V at slow_hot,
+  1.316 V at slow_cold and 1.359 V at fast_cold.
+- The network search disagreed with the ``sp`` bench (fast_cold S21 22.3 against 20.7 dB, K
+  0.98 against 0.75, S11 -6.6 against -3.8 dB). Cause: the search simulated tap_frame's
+  schematic, and the bench its extraction, whose probe pads carry about 21 fF each to the
+  substrate. Fix: ``make size-extracted`` passes the extracted frame too, and the search around
+  the drawn core and frame works to the specification's limits with the margin kept for the
+  strap estimates, the feed and mismatch (``DRAWN_TARGETS`` in ``tools/size_network.py``).
+- S21 swung by 4 dB with the substrate strap's estimate (slow_hot, scratch runs of the search's
+  deck, outside CI): 12.8 dB as drawn (14.4 pH), 10.6 dB at 0.7 times, 14.7 dB at 1.5 times.
+  Cause: the core's capacitance to the substrate, mostly from the cascodes' collector and emitter nets,
+  resonates with the one strap from the sub pad near the band, so stage 2's output rides on the
+  substrate back to the input. Fix: the sub strap is as wide as its pad and starts at the pad's
+  edge, 5.1 pH, which puts that resonance well above the band (the test strap now turns beside it).
+- The secondary and the detector's input were held back by their straps: xfmr_s2 47.9 pH and b3
+  27.6 pH in series with a 47 pH secondary, and det_in 74.3 pH of 2 um strap. Each at half its
+  length gave 0.8 to 1.6 dB more S21 at slow_hot. Fix: the transformer moved 12 um east, its
+  cold-end strap runs straight down to the vb3 site, and det_in is 8 um wide beside vcc_s2, which
+  moved to TopMetal1: xfmr_s2 31.2 pH, b3 20.6 pH, det_in 49.5 pH.
+- Ringing at 2.6 GHz after a kick on vcc: ``ring`` -21.2 dB at tt (limit -40 dB), at c1, e4 and
+  vcas2 at every corner. Cause: the 16 undamped units of the pad's decap (about 4 pF) resonated
+  with the 0.5 nH feed, near 35 ohm at vcc, and the 2 ohm snubber beside them hardly damped it.
+  Fix: the pad's decap is one 66 um MIM block behind 10 ohm, about the tank's sqrt(L/C):
+  ``ring`` -65.7 dB at tt, -62.3 dB at slow_hot, -63.8 dB at slow_cold, -64.2 dB at fast_cold.
+- DRC of tap_frame on the way: Via3 arrays of two landings overlapping, TopMetal1 and TopVia2
+  of a landing's stack too close to a pad (trimmed 2.5 um off the pad), Metal3 plane edges and
+  slits against the pad rules, slit rules on Metal3 and Metal4 at the ground sites, a plane
+  running under a snubber resistor (now left out there), and a 10 ohm snubber resistor too long
+  for its band (now 2 um wide and 1.58 um long).
+- The planted fault that swapped the two stage planes at the frame instance no longer breaks
+  ``k``: with the planes joined by 1.4 pH it left K at 5.0 or more at every corner. Its
+  successor wires the output coil's cold end to the stage-2 supply pin in place of its decap
+  site, which takes K to 0.65 at tt and -0.30 at fast_cold (``sp`` in a patched copy).
+- The committed route straps of tap_core (``spice/routes.inc``) were from before its
+  re-arrangement (route_rf_in 1.6 against 1.1 pH as drawn, route_out 1.5 against 1.3 pH,
+  route_c2 6.5 against 6.6 pH). The sign-off's comparison with the drawn routes failed in a CI
+  run from a clean clone, which was stopped there. Fix: ``make routes``. The bench figures at
+  the end of this entry are with the drawn routes, the scratch and fault runs in this list with
+  the old ones.
+- The planted fault that biases stage 2 from the vb1 site no longer breaks ``p1db``: Q3 runs at
+  4.1 instead of 9.1 mA, and the gain falls faster than the output compression point, so the
+  input P1dB rose to -15.1 dBm at fast_cold. It breaks ``s21`` instead (9.8 dB at slow_hot) and
+  is now aimed at that row.
+
+The search around the drawn core and frame (``make size-extracted``, run five times as the
+straps above changed, 100 to 150 Nelder-Mead steps each from the values before; the last, with
+S21 held to at least 14 dB at slow_hot, went from cost 1.42 to -0.44) set L_in 25.2 pH, L_p
+122.8 pH, L_s 48.6 pH, k 0.5, L_c2 21.6 pH and L_out 20.5 pH. The floorplan was redrawn with them
+and the straps regenerated, which moved b3 and xfmr_s2 by 0.1 pH. With them (``signoff sim`` of
+each bench at each corner in the work tree, extracted core and frame): S21 at 60 GHz 17.9 dB at
+tt, 13.7 dB at slow_hot, 16.9 dB at slow_cold and 21.3 dB at fast_cold, 12.38 dB in the worst
+slow_hot mismatch sample; ripple at most 2.64 dB; S11 at most -7.85 dB; NF 6.40 dB at slow_hot;
+K at least 3.26 (fast_cold), 1.76 over the strap and feed cases of ``robust`` and 1.24 over its
+fast_cold samples; power 38.4 mW at tt; Vce at most 1.41 V at fast_cold.
+
+Open on this floorplan (``signoff sim`` runs of each bench at each corner in the work tree, on
+the extracted core and frame; the CI run's figures are in the README and the datasheet):
+
+- ``model_s21``: the model reads 0.84 dB below the transistors at fast_cold (0.46 dB at tt). Cause
+  (scratch ``model`` runs at fast_cold in patched copies, outside CI): the stages are measured
+  apart, so the model misses stage 2's output current returning under stage 1 through the
+  joins of the planes. With gs1, join and gs2_o at 0.1 times the error is 0.25 dB, with the
+  substrate strap at 0.1 times 0.66 dB, with gdc or gs2 alone at 0.1 times no better. Those
+  joins are already 1.1 to 1.4 pH, so the next step is in the model's split, not the layout.
+- Not a row: ``infer``'s mismatch samples at slow_hot (``signoff sim ... infer --corner
+  slow_hot``; the sign-off takes the samples of ``infer_mismatch`` at tt, where they hold at
+  0.19 dB at most). Sample 5 stops on the tester procedure's guard, the tone moving dm by 52 uV,
+  0.108 dB of gain against 0.1 dB (0.088 dB in the nominal run): the detector sees less tone at
+  slow_hot's 13.7 dB of S21 than at the 16 dB before the floorplan. Sample 1 stops because
+  ngspice warns of a singular matrix at vcas2_c in the operating point of ``infer_ac`` before
+  gmin stepping converges, and the bench's runner counts that warning as a failed run. vcas2
+  has no decap site outside tap_core now, only the local bypass at Q4.
+
+``swing`` takes about 20 s of wall time a corner (``signoff sim``, one ngspice run). A CI run from
+a clean clone with an empty HOME, with this floorplan and an infer_mismatch row still on the
+pending list, took 9 min 53 s of wall time: tap_core and tap_frame ended SIGNOFF PASS, every
+planted fault was caught, and prism_tap ended SIGNOFF FAIL only because nothing failed under
+that pending row (the mismatch samples are taken at tt, where the row holds), which is now
+removed.

@@ -163,3 +163,9 @@ list of the sign-off (``signoff/pending``) and says so here; none is left.
      - A budget of every share; each bench's measured CPU time and the whole run's wall time are
        in the design notes.
      - design notes, CPU time of the benches
+   * - L1
+     - Long floorplan ground returns made the amplifier unstable; at fast_cold a kick grew into
+       a 33 GHz oscillation, Q2 at 1.9 V.
+     - high
+     - Ground planes beside the stage taps; a 6 ns kick bench.
+     - ``vce_kick`` and ``k``, every corner

@@ -9,10 +9,12 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import footprint  # noqa: E402
+import frame as frame_plan  # noqa: E402
 import plan  # noqa: E402
 import router  # noqa: E402
 
-METALS = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+METALS = {"Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
+FRAME_METALS = {"Metal1": (8, 0), "Metal2": (10, 0), **METALS}
 # The footprint's winding on TopMetal2 and its shield and return ring on TopMetal1, inside an
 # outline on IND (27/0), the layer that marks an inductor's area in the kit's decks
 WINDING_LAYER = (134, 0)
@@ -20,6 +22,7 @@ RING_LAYER = (126, 0)
 OUTLINE_LAYER = (27, 0)
 # labels of the footprints' ports and of the straps' names, for the picture
 NOTE_LAYER = (63, 0)
+PLANE_NOTE_LAYER = (63, 1)
 PIN_TEXTS = [(126, 25), (134, 25), (67, 25), (50, 25), (30, 25), (10, 25), (8, 25)]
 
 # property keys of a strap's path (name, kind and the two nets), which tools/straps.py reads back
@@ -71,8 +74,8 @@ def draw_footprints(layout, cell, network):
     for name, spec in plan.FOOTPRINTS.items():
         move = placement(spec)
         if "primary" in spec:
-            shape = footprint.Transformer(network[spec["primary"]], network[spec["secondary"]],
-                                          plan.WINDING_UM, plan.LEAD_UM)
+            kind = footprint.OpposedTransformer if spec.get("opposed") else footprint.Transformer
+            shape = kind(network[spec["primary"]], network[spec["secondary"]], plan.WINDING_UM, plan.LEAD_UM)
             lines = shape.centrelines()
         else:
             shape = footprint.Winding(network[spec["value"]], plan.WINDING_UM, plan.LEAD_UM)
@@ -81,10 +84,11 @@ def draw_footprints(layout, cell, network):
             insert_path(cell, layout, WINDING_LAYER, plan.WINDING_UM,
                         [((move * pya.DPoint(x, y)).x, (move * pya.DPoint(x, y)).y) for x, y in line])
 
-        # ring round the winding, open where the leads leave
+        # ring round the winding, open where the leads leave; an opposed transformer's is in two halves
         ring = shape.ring() if "primary" in spec else shape.ring(*(x for x, _ in (shape.ports()["s1"], shape.ports()["s2"])))
-        insert_path(cell, layout, RING_LAYER, footprint.RING_WIDTH_UM,
-                    [((move * pya.DPoint(x, y)).x, (move * pya.DPoint(x, y)).y) for x, y in ring])
+        for piece in (ring if isinstance(ring[0], list) else [ring]):
+            insert_path(cell, layout, RING_LAYER, footprint.RING_WIDTH_UM,
+                        [((move * pya.DPoint(x, y)).x, (move * pya.DPoint(x, y)).y) for x, y in piece])
         half, top = shape.extent()
         centre = shape.centre
         gap = shape.ports()
@@ -117,7 +121,7 @@ def resolve(reference, core_pins, frame_pins, ports):
     if rest not in table:
         raise FloorplanError(f"strap end '{reference}': no such pin or port")
     if place is None and kind == "frame" and rest in plan.PLATES:
-        place = plan.PLATES[rest]
+        place = (plan.landing_boxes(rest) or plan.top_boxes(rest) or plan.plate_boxes(rest))[0]
     return node, place or table[rest]
 
 
@@ -135,8 +139,10 @@ def router_for(layout, core_cell, outlines):
     for name in plan.PADS:
         net = plan.PAD_NET.get(name, name)
         pieces.append((net, pya.Region(pya.DBox(*plan.pad_box(name)).to_itype(dbu))))
-    for name, box in plan.PLATES.items():
-        pieces.append((name, pya.Region(pya.DBox(*box).to_itype(dbu))))
+    # the ground planes lie on Metal3, under every strap; their landings reach TopMetal2
+    for name in plan.PLATES:
+        for box in plan.landing_boxes(name) + plan.top_boxes(name):
+            pieces.append((name, pya.Region(pya.DBox(*box).to_itype(dbu))))
     for box in [plan.site_box(name) for name in plan.SITES] + [plan.resistor_box(name) for name in plan.RESISTORS]:
         pieces.append((None, pya.Region(pya.DBox(*box).to_itype(dbu))))
     boxes = [shape.bbox() for _, shape in pieces] + [core_cell.bbox()] + [o.to_itype(dbu).bbox() for o in outlines.values()]
@@ -248,11 +254,14 @@ def cell_shapes(layout, cell, drawn):
 
 
 def preview_frame(layout, cell):
-    """Outlines of the frame's pieces from the plan, before tap_frame is drawn."""
-    boxes = [plan.pad_box(name) for name in plan.PADS] + list(plan.PLATES.values())
+    """Outlines of the frame's pieces from the plan, before tap_frame is drawn; the planes on a
+    note layer of their own."""
+    boxes = [plan.pad_box(name) for name in plan.PADS] + [box for name in plan.PLATES for box in plan.landing_boxes(name)]
     boxes += [plan.site_box(name) for name in plan.SITES] + [plan.resistor_box(name) for name in plan.RESISTORS]
     for x1, y1, x2, y2 in boxes:
         cell.shapes(layout.layer(*NOTE_LAYER)).insert(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+    for box in [box for name in plan.PLATES for box in plan.plate_boxes(name)]:
+        cell.shapes(layout.layer(*PLANE_NOTE_LAYER)).insert(pya.DBox(*box).to_itype(layout.dbu))
     return plan.frame_pins()
 
 
@@ -277,21 +286,34 @@ def end_windows(points, layout, width=0.0):
 
 
 def piece_boxes():
-    """{net: [(x1, y1, x2, y2)]} of the frame's pieces as the plan places them."""
+    """{net: [(x1, y1, x2, y2)]} of the frame's pieces that reach the straps' metals, as the plan
+    places them; the ground planes lie below every strap and are left out, their landings not."""
     boxes = {}
     for name in plan.PADS:
         boxes.setdefault(plan.PAD_NET.get(name, name), []).append(plan.pad_box(name))
-    for name, box in plan.PLATES.items():
-        boxes.setdefault(name, []).append(box)
+    for name in plan.PLATES:
+        boxes.setdefault(name, []).extend(plan.landing_boxes(name) + plan.top_boxes(name))
     for name in plan.SITES:
         box = plan.site_box(name)
+        if plan.site_ground(name):
+            # a site on a plane holds its ground below Metal5 and in the Metal5 strip along its
+            # south edge; its top net starts at the units, north of that strip
+            x1, y1, x2, y2 = box
+            floor = y1 + plan.SITE_MARGIN_UM + plan.SITE_STRAP_UM
+            boxes.setdefault(f"{name}_top", []).append((x1, floor, x2, y2))
+            boxes.setdefault(plan.site_ground(name), []).append((*box, LOW_METALS))
+            continue
         boxes.setdefault(f"{name}_top", []).append(box)
-        boxes.setdefault(f"{name}_bot", []).append(box)
+        boxes.setdefault(plan.site_bottom_net(name), []).append(box)
     for name in plan.RESISTORS:
         box = plan.resistor_box(name)
         boxes.setdefault(f"{name}_a", []).append(box)
         boxes.setdefault(f"{name}_b", []).append(box)
     return boxes
+
+
+# the metals that a site standing on a plane takes for its ground
+LOW_METALS = ("Metal3", "Metal4", "Metal5")
 
 
 def where(region, dbu):
@@ -318,7 +340,7 @@ def check(layout, top, core_cell, drawn, outlines):
     core_any.merge()
     boxes = piece_boxes()
     # nets of sites and resistors, whose pieces hold two nets and are entered only at the pins
-    multiple = {f"{n}_{end}" for n in plan.SITES for end in ("top", "bot")}
+    multiple = {f"{n}_top" for n in plan.SITES} | {plan.site_bottom_net(n) for n in plan.SITES}
     multiple |= {f"{n}_{end}" for n in plan.RESISTORS for end in ("a", "b")}
     names = sorted(strap_regions)
     for index, name in enumerate(names):
@@ -342,22 +364,46 @@ def check(layout, top, core_cell, drawn, outlines):
         for net, net_boxes in boxes.items():
             if net in nets and net not in multiple:
                 continue
-            for x1, y1, x2, y2 in net_boxes:
+            for x1, y1, x2, y2, *only in net_boxes:
+                if only and metal not in only[0]:
+                    continue
                 overlap = region & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))
                 if net in multiple:
                     overlap -= windows
                 if not overlap.is_empty():
                     problems.append(f"{name} crosses the frame piece of {net} at {where(overlap, dbu)}")
                     break
+        # a strap on Metal3 bridges ground planes, and may not touch a plane of a third net
+        if metal == "Metal3":
+            for plane in plan.PLATES:
+                if plane in nets:
+                    continue
+                for box in plan.plate_boxes(plane):
+                    if not (region & pya.Region(pya.DBox(*box).to_itype(dbu))).is_empty():
+                        problems.append(f"{name} touches the plane {plane} on Metal3")
+                        break
     for first, second in [(a, b) for i, a in enumerate(outlines) for b in list(outlines)[i + 1:]]:
         if not (pya.Region(outlines[first].to_itype(dbu)) & pya.Region(outlines[second].to_itype(dbu))).is_empty():
             problems.append(f"footprints {first} and {second} overlap")
+    for piece, net, box, layers in frame_plan.pieces():
+        if piece == "substrate tie":
+            continue
+        area = pya.Region(pya.DBox(*box).to_itype(dbu))
+        for metal in sorted(layers):
+            layer = FRAME_METALS[metal]
+            if not (area & pya.Region(core_cell.begin_shapes_rec(layout.layer(*layer)))).is_empty():
+                problems.append(f"{piece} ({net}) lies on tap_core's {metal}")
+                break
     for footprint_name, outline in outlines.items():
         area = pya.Region(outline.to_itype(dbu))
         if not (area & core_any).is_empty():
             problems.append(f"footprint {footprint_name} covers tap_core's metal")
+        for name in plan.PLATES:
+            for x1, y1, x2, y2 in plan.plate_boxes(name):
+                if not (area & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
+                    problems.append(f"footprint {footprint_name} lies over the plane {name}")
         for net, net_boxes in boxes.items():
-            for x1, y1, x2, y2 in net_boxes:
+            for x1, y1, x2, y2, *_ in net_boxes:
                 if not (area & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
                     problems.append(f"footprint {footprint_name} covers the frame piece of {net}")
     return problems

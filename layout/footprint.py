@@ -167,3 +167,57 @@ class Transformer:
     def extent(self):
         """Half width and height of the footprint with its ring, in the primary's frame."""
         return self.primary.extent()
+
+
+class OpposedTransformer:
+    """Primary and secondary one-turn octagons on one centre, the secondary inside, with their
+    leads on opposite sides: the primary's leave its bottom flat downwards, the secondary's leave
+    its top flat upwards and cross over the primary's top flat. The transformer can then sit
+    between the two stages, each set of leads facing its own stage. The coupling stays the
+    model's.
+    """
+
+    WINDING_SPACE_UM = 4.0
+
+    def __init__(self, primary_henry, secondary_henry, width_um, lead_um):
+        self.primary = Winding(primary_henry, width_um, lead_um)
+        self.secondary = Winding(secondary_henry, width_um, lead_um)
+        self.width = width_um
+        self.centre = self.primary.centre
+        if self.secondary.outer + 2 * (self.WINDING_SPACE_UM + width_um) > self.primary.inner:
+            raise ValueError(f"a {secondary_henry * 1e12:.1f} pH secondary does not fit inside a "
+                             f"{primary_henry * 1e12:.1f} pH primary")
+        # the secondary's lead ends sit a lead length beyond the primary's top flat
+        self.top = self.centre[1] + self.primary.outer / 2 + lead_um
+
+    def ports(self):
+        half = self.primary.pitch / 2
+        # s1 is the right-hand lead, so that currents into p1 and s1 circulate the same way
+        return {"p1": (-half, 0.0), "p2": (half, 0.0), "s1": (half, self.top), "s2": (-half, self.top),
+                **ring_ends(self.primary, -half, half)}
+
+    def ring(self):
+        """The ring in two halves, each open where a set of leads passes."""
+        radius = ring_radius(self.primary)
+        corners = octagon(2 * radius, self.centre)
+        half = self.primary.pitch / 2
+        clear = self.width / 2 + LEAD_GAP_UM + RING_WIDTH_UM / 2
+        bottom, top = self.centre[1] - radius, self.centre[1] + radius
+        east = [(half + clear, bottom), corners[0], corners[1], corners[2], corners[3], (half + clear, top)]
+        west = [(-half - clear, top), corners[4], corners[5], corners[6], corners[7], (-half - clear, bottom)]
+        return [east, west]
+
+    def centrelines(self):
+        """Primary from p1 round to p2, secondary from s1 round to s2, both clockwise."""
+        primary = self.primary.centreline()
+        half = self.secondary.pitch / 2
+        corners = octagon(self.secondary.mean, self.centre)
+        top = self.centre[1] + self.secondary.mean / 2
+        secondary = [(half, self.top), (half, top), corners[3], corners[2], corners[1], corners[0],
+                     corners[7], corners[6], corners[5], corners[4], (-half, top), (-half, self.top)]
+        return primary, secondary
+
+    def extent(self):
+        """Half width and height of the footprint with its ring, in the primary's frame."""
+        ring = self.primary.outer / 2 + RING_SPACE_UM + RING_WIDTH_UM
+        return ring, self.centre[1] + ring

@@ -13,72 +13,79 @@ import math
 WINDING_UM = 5.0
 LEAD_UM = 14.0
 FOOTPRINTS = {
-    "l_in": {"value": "l_in_value", "at": (-45.0, 114.5), "leads": "up"},
-    "xfmr": {"primary": "l_p_value", "secondary": "l_s_value", "at": (31.5, 200.0), "leads": "down"},
-    "l_c2": {"value": "l_c2_value", "at": (190.0, 154.0), "leads": "left"},
-    "l_out": {"value": "l_out_value", "at": (165.0, 200.0), "leads": "down"},
+    "l_in": {"value": "l_in_value", "at": (-96.0, 164.5), "leads": "right"},
+    "xfmr": {"primary": "l_p_value", "secondary": "l_s_value", "at": (-44.0, 153.0), "leads": "left",
+             "mirror": True, "opposed": True},
+    "l_c2": {"value": "l_c2_value", "at": (103.5, 150.0), "leads": "left"},
+    "l_out": {"value": "l_out_value", "at": (80.0, 186.0), "leads": "down"},
 }
 
 # Pads: square probe pads of the kit's bondpad cell, TopMetal2 over TopMetal1, centres.
-# The ground pads of an RF group belong to its ground plate's net.
+# The ground pads of an RF group belong to its ground plane's net.
 PAD_UM = 40.0
 PADS = {
-    "rf_in": (-120.0, 130.85),
-    "gnd_in_n": (-130.0, 280.85),
-    "gnd_in_s": (-130.0, -19.15),
-    "rf_out": (320.0, 196.0),
-    "gnd_out_n": (330.0, 346.0),
-    "gnd_out_s": (330.0, 46.0),
-    "vcc": (150.0, 360.0),
-    "vdd_dig": (0.0, -80.0),
-    "sub": (100.0, -80.0),
-    "test": (200.0, -80.0),
-    "iref": (300.0, -80.0),
+    "rf_in": (-190.0, 130.85),
+    "gnd_in_n": (-190.0, 230.85),
+    "gnd_in_s": (-190.0, 30.85),
+    "rf_out": (215.5, 215.0),
+    "gnd_out_n": (215.5, 315.0),
+    "gnd_out_s": (215.5, 115.0),
+    "vcc": (-110.0, 305.0),
+    "vdd_dig": (70.0, -45.0),
+    "sub": (-2.0, -30.0),
+    "test": (130.0, -45.0),
+    "iref": (190.0, -45.0),
 }
 PAD_NET = {"gnd_in_n": "gnd", "gnd_in_s": "gnd", "gnd_out_n": "gnd_o", "gnd_out_s": "gnd_o"}
 
-# Ground plates, TopMetal2 rectangles (x1, y1, x2, y2): the pad ground of each RF pad group
-# (joining its two ground pads) and the taps where a stage's returns meet
+# Ground planes on Metal3, one net each: the pad ground of each RF group and the taps of the two
+# stages. Each is a list of touching boxes; a box over 30 um both ways is drawn with slits.
 PLATES = {
-    "gnd": (-170.0, -39.15, -149.0, 300.85),
-    "gnd_o": (349.0, 26.0, 370.0, 366.0),
-    "gnd_s1": (40.3, 122.0, 62.8, 153.0),
-    "gnd_s2": (72.2, 122.0, 170.0, 150.0),
+    "gnd": [(-240.0, 3.0, -215.0, 256.0), (-215.0, 3.0, -108.0, 108.0), (-215.0, 153.0, -153.0, 256.0),
+            (-153.0, 193.0, -100.0, 256.0), (-100.0, 178.0, -52.0, 256.0), (-240.0, 256.0, -136.0, 350.0)],
+    "gnd_s1": [(-103.0, 59.0, -62.0, 121.0), (-62.0, 59.0, 38.0, 100.0)],
+    "gnd_s2": [(42.0, 59.0, 178.0, 121.0)],
+    "gnd_o": [(182.0, 88.0, 252.0, 135.0), (252.0, 88.0, 272.0, 342.0), (182.0, 240.0, 252.0, 342.0)],
 }
+# TopMetal2 landings, each stacked down to its plane, where straps and ground pads meet a plane
+LANDINGS = {
+    "gnd": [(-172.0, 15.0, -150.0, 45.0), (-172.0, 215.0, -150.0, 245.0), (-124.0, 194.0, -116.0, 200.5)],
+    "gnd_s1": [(-86.0, 104.0, -68.0, 114.0), (-6.0, 67.5, -1.0, 76.0)],
+    "gnd_s2": [(72.0, 117.0, 80.0, 121.0), (108.0, 117.0, 114.0, 121.0)],
+    "gnd_o": [(213.0, 88.0, 231.0, 97.0), (233.5, 300.0, 246.0, 330.0), (184.0, 245.0, 192.0, 255.0)],
+}
+TOP_PLATES = {}
 
-# Decap sites. Each is a block of cap_cmim units of UNIT_UM square between a top and a bottom
-# net, and optionally a snubber beside it: one rsil of about snubber ohm in series with one
-# cap_cmim of snubber side, between the same two nets. at is the site's lower left corner.
-# Inside the margin, a site holds its bottom strap band, the caps above it and, with a snubber,
-# the snubber's rsil in a band across the top.
 UNIT_UM = 13.0
 UNIT_PITCH_UM = 17.0
 SITE_MARGIN_UM = 3.0
 SITE_STRAP_UM = 8.0
 SITE_TOP_UM = 2.0
 SNUBBER_BAND_UM = 9.5
-SNUBBER = {"ohm": 2.0, "side": 26.0}
+# The pad's decap is one MIM block behind 10 ohm, about the tank's sqrt(L/C): a bank of undamped
+# units at the pad resonated with the 0.5 nH feed near 2.6 GHz (about 35 ohm at vcc), and every
+# supply and bias node rang with it
+PAD_DECAP = {"ohm": 10.0, "side": 66.0}
 
-# The small resistors are the kit's salicided poly rsil, about 7 ohm per square plus 9 ohm um of
-# contacts (an rppd of 2 ohm would be 100 um wide). (w, l) in um for each resistance drawn, from
-# the kit's model at tt and 27 C; r_feed1's 4.5 mA is 0.56 mA per um of width.
 RESISTOR_MODEL = "rsil"
-RESISTOR_UM = {2.0: (10.0, 1.58), 10.0: (8.0, 10.15)}
+RESISTOR_UM = {10.0: (8.0, 10.15)}
+# snubber resistors are all 1.58 um long, to fit the snubber band; at rsil's 7.0 ohm a square and
+# 8.9 ohm um for its two contacts (from the 2 ohm and 10 ohm sizes), 10 ohm wants 2 um of width
+SNUBBER_RESISTOR_UM = {2.0: (10.0, 1.58), 10.0: (2.0, 1.58)}
 
 SITES = {
-    "vb1": {"at": (-135.0, 50.0), "units": 4, "snubber": None, "pins": ("east", "west")},
-    "vcas1": {"at": (-80.0, 136.5), "units": 4, "columns": 4, "snubber": None, "pins": ("east", "west")},
-    "vcc1": {"at": (-60.0, 178.0), "units": 4, "snubber": None, "pins": ("east", "east")},
-    "vb3": {"at": (92.0, 196.0), "units": 0, "snubber": {"ohm": 2.0, "side": 14.0}, "pins": ("west", "south")},
-    "vcas2": {"at": (190.0, -20.0), "units": 6, "snubber": None},
-    "vcc2": {"at": (190.0, 40.0), "units": 4, "snubber": SNUBBER, "pins": ("west", "east")},
-    "vcc_core": {"at": (-60.0, -30.0), "units": 4, "snubber": None, "pins": ("north", "east")},
-    "vcc_pad": {"at": (-30.0, 320.0), "units": 16, "snubber": SNUBBER, "pins": ("east", "south")},
+    "vb1": {"at": (-94.0, 212.0), "units": 2, "columns": 2, "snubber": None, "ground": "gnd", "pins": ("west", "south")},
+    "vcc1": {"at": (-94.0, 180.0), "units": 2, "columns": 2, "snubber": None, "ground": "gnd", "pins": ("east", "south")},
+    "vcas1": {"at": (-160.0, 60.0), "units": 0, "snubber": {"ohm": 10.0, "side": 14.0}, "ground": "gnd"},
+    "vb3": {"at": (50.0, 86.0), "units": 2, "columns": 2, "snubber": None, "ground": "gnd_s2", "pins": ("west", "south")},
+    "vcc2": {"at": (104.0, 86.0), "units": 2, "columns": 2, "snubber": None, "ground": "gnd_s2", "pins": ("west", "south")},
+    "vcc_core": {"at": (-52.0, 62.0), "units": 2, "columns": 2, "snubber": None, "ground": "gnd_s1", "pins": ("east", "south")},
+    "vcc_pad": {"at": (-238.0, 258.0), "units": 0, "snubber": PAD_DECAP, "ground": "gnd", "pins": ("east", "south")},
 }
 
 # Resistors of the supply feed: one rsil each, its ends as the nets NAME_a and NAME_b
 RESISTORS = {
-    "r_feed1": {"at": (96.0, 330.0), "ohm": 10.0},
+    "r_feed1": {"at": (-86.0, 262.0), "ohm": 10.0},
 }
 
 
@@ -89,10 +96,12 @@ def site_grid(name):
     return columns, rows
 
 
-def resistor_size(ohm):
-    if ohm not in RESISTOR_UM:
-        raise KeyError(f"no resistor size for {ohm} ohm in RESISTOR_UM")
-    return RESISTOR_UM[ohm]
+def resistor_size(ohm, snubber=False):
+    """(width, length) in um of a feed resistor, or of a snubber's resistor."""
+    table, name = (SNUBBER_RESISTOR_UM, "SNUBBER_RESISTOR_UM") if snubber else (RESISTOR_UM, "RESISTOR_UM")
+    if ohm not in table:
+        raise KeyError(f"no resistor size for {ohm} ohm in {name}")
+    return table[ohm]
 
 
 def site_caps(name):
@@ -115,7 +124,7 @@ def site_box(name):
     width, height = site_caps(name)
     top = SITE_TOP_UM
     if site["snubber"]:
-        width = max(width, resistor_size(site["snubber"]["ohm"])[0])
+        width = max(width, resistor_size(site["snubber"]["ohm"], snubber=True)[0])
         top = SNUBBER_BAND_UM
     x, y = site["at"]
     return (x, y, x + width + 2 * SITE_MARGIN_UM, y + SITE_STRAP_UM + height + top + 2 * SITE_MARGIN_UM)
@@ -134,16 +143,28 @@ def site_bands(name):
 
 
 def site_pins(name):
-    """The top net's pin and the bottom net's pin, each at the edge that the site's "pins" names
-    (top net north, west or east; bottom net south, west or east), north and south by default."""
+    """The top net's pin and, unless the site stands on a ground plane, the bottom net's pin, each
+    at the edge that the site's "pins" names (top net north, west or east; bottom net south,
+    west or east), north and south by default."""
     x1, y1, x2, y2 = site_box(name)
     top_side, bottom_side = SITES[name].get("pins", ("north", "south"))
     band, strip = site_bands(name)
     middle = (x1 + x2) / 2
     places = {"north": (middle, y2), "south": (middle, y1)}
     top = places.get(top_side) or ((x1 if top_side == "west" else x2), (strip[0] + strip[1]) / 2)
+    if site_ground(name):
+        return {f"{name}_top": top}
     bottom = places.get(bottom_side) or ((x1 if bottom_side == "west" else x2), (band[0] + band[1]) / 2)
     return {f"{name}_top": top, f"{name}_bot": bottom}
+
+
+def site_ground(name):
+    """The ground plane that a site stands on, whose net is its bottom net, or None."""
+    return SITES[name].get("ground")
+
+
+def site_bottom_net(name):
+    return site_ground(name) or f"{name}_bot"
 
 
 def pad_box(name):
@@ -172,10 +193,29 @@ def resistor_pins(name):
     return {f"{name}_a": (x1, (y1 + y2) / 2), f"{name}_b": (x2, (y1 + y2) / 2)}
 
 
+def plate_boxes(name):
+    """The rectangles of a ground plane: one box, or a list of boxes that touch to form one piece."""
+    value = PLATES[name]
+    return [tuple(box) for box in value] if isinstance(value[0], (tuple, list)) else [tuple(value)]
+
+
+def landing_boxes(name):
+    """The TopMetal2 landings of a ground plane, each stacked down to the plane under it."""
+    return [tuple(box) for box in LANDINGS.get(name, [])]
+
+
+def top_boxes(name):
+    """TopMetal2 plates of a ground net where its plane cannot go, over the core's blocks; they
+    meet the plane through its landings."""
+    return [tuple(box) for box in TOP_PLATES.get(name, [])]
+
+
 def frame_pins():
-    """Every pin of tap_frame and its place; a plate's pin is its centre."""
+    """Every pin of tap_frame and its place; a plane's pin is the centre of its first landing,
+    or of its first box where it has none."""
     pins = dict(pad_pins())
-    for name, (x1, y1, x2, y2) in PLATES.items():
+    for name in PLATES:
+        x1, y1, x2, y2 = (landing_boxes(name) or top_boxes(name) or plate_boxes(name))[0]
         pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
     for name in SITES:
         pins.update(site_pins(name))
@@ -183,66 +223,70 @@ def frame_pins():
         pins.update(resistor_pins(name))
     return pins
 
+
 # Straps: every connection between the pieces, drawn as one path on one metal.
 # (name, kind, from, to, metal, width, waypoints). from and to are "core.PIN", "frame.PIN" or
 # "fp.FOOTPRINT.PORT", optionally "@x,y" to start or end at that point on the piece instead of
 # at its pin. kind is signal, ground, supply or bias; the robust bench varies ground straps one
 # at a time.
-T2, T1, M5, M4 = "TopMetal2", "TopMetal1", "Metal5", "Metal4"
+T2, T1, M5, M4, M3 = "TopMetal2", "TopMetal1", "Metal5", "Metal4", "Metal3"
 STRAPS = [
-    # interstage: the primary's hot end at c1, its cold end at vcc_s1 and the vcc1 decap, the
-    # secondary at b3 and the vb3 snubber, the ring to the vb3 site and from there to gnd_s2
-    ("c1", "signal", "core.c1@27,146", "fp.xfmr.p1", T2, 5.0, {"via": [(27.0, 180.0)]}),
-    ("xfmr_p2", "signal", "fp.xfmr.p2", "core.vcc_s1@36,156", T2, 5.0),
-    ("vcc1", "supply", "fp.xfmr.p2", "frame.vcc1_top", T1, 5.0, {"via": [(36.0, 196.0), (-20.0, 196.0), (-20.0, 219.5)]}),
-    ("b3", "signal", "fp.xfmr.s1", "core.b3@65.9,150", T2, 5.0, {"via": [(45.0, 157.5), (65.9, 157.5)]}),
-    ("xfmr_s2", "signal", "fp.xfmr.s2", "frame.vb3_top", T2, 5.0, {"via": [(54.0, 197.0), (88.0, 197.0), (88.0, 229.0)]}),
-    ("xfmr_ring", "ground", "fp.xfmr.g2", "frame.vb3_bot@100,196", T1, 4.0, {"via": [(62.0, 192.0), (100.0, 192.0)]}),
-    ("vb3_ret", "ground", "frame.vb3_bot@104.5,196", "frame.gnd_s2", M5, 4.0),
-    # output: c2 to the shunt coil, its cold end and vcc_s2 to the vcc2 decap, out through the
-    # series coil to the rf_out pad, the detector fed at the pad side of the series coil
-    ("c2", "signal", "core.c2@80,164", "fp.l_c2.s1", T2, 5.0, {"via": [(186.0, 164.0), (186.0, 158.5)]}),
-    ("l_c2_cold", "signal", "fp.l_c2.s2", "frame.vcc2_top", T1, 5.0, {"via": [(185.0, 149.5), (185.0, 89.0)]}),
-    ("vcc_s2", "supply", "core.vcc_s2", "frame.vcc2_top", T1, 5.0, {"via": [(81.83, 186.5), (183.0, 186.5), (183.0, 89.0)]}),
-    ("out", "signal", "core.out@68,177", "fp.l_out.s1", T2, 5.0, {"via": [(68.0, 191.0), (160.5, 191.0)]}),
-    ("rf_out", "signal", "fp.l_out.s2", "frame.rf_out", T2, 8.0, {"via": [(169.5, 196.0), (300.0, 196.0)]}),
-    ("det_in", "signal", "core.det_in", "fp.l_out.s2", T2, 2.0, {"via": [(91.815, 185.0), (166.0, 185.0), (166.0, 196.0)]}),
-    # stage-2 tap to the output pad ground, the rings and decap returns of the output side
-    ("gs2", "ground", "core.gnd_s2@70.1,135", "frame.gnd_s2@74,135", T2, 20.0, [(74.0, 135.0)]),
-    ("gs2_o", "ground", "frame.gnd_s2@160,130", "frame.gnd_o", T2, 14.0, {"via": [(160.0, 105.0), (340.0, 105.0)]}),
-    ("l_c2_ring", "ground", "fp.l_c2.g2", "frame.vcc2_bot@190,44.5", M5, 4.0, {"via": [(187.0, 141.5), (187.0, 44.5)]}),
-    ("l_out_ring", "ground", "fp.l_out.g2", "frame.gnd_o", T1, 5.0, {"via": [(177.5, 199.0), (290.0, 199.0), (290.0, 170.0)]}),
-    ("vcc2_ret", "ground", "frame.vcc2_bot", "frame.gnd_o", T2, 8.0),
-    ("vcas2", "bias", "core.vcas2@152,154.82", "frame.vcas2_top", M5, 3.0, {"via": [(175.0, 154.82), (175.0, 30.0), (216.5, 30.0)]}),
-    ("vcas2_ret", "ground", "frame.vcas2_bot", "frame.gnd_s2", T1, 5.0, {"via": [(216.5, -26.0), (177.0, -26.0), (177.0, 118.0), (167.5, 118.0)]}),
-    # input: the pad to rf_in, b1 through the input coil to the vb1 decap, the input side's returns
+    # input: the pad to C_in, b1 to the input coil, its cold end to the vb1 site, its ring to the plane
     ("rf_in", "signal", "frame.rf_in", "core.rf_in", T2, 8.0),
-    ("b1", "signal", "core.b1@13.5,130.85", "fp.l_in.s1", T1, 6.0, {"via": [(13.5, 117.0), (-40.5, 117.0)]}),
-    ("l_in_cold", "signal", "fp.l_in.s2", "frame.vb1_top", T2, 5.0, {"via": [(-49.5, 119.0), (-88.0, 119.0), (-88.0, 91.5)]}),
-    ("l_in_ring", "ground", "fp.l_in.g2", "frame.gnd", T1, 5.0, {"via": [(-57.5, 124.0), (-95.0, 124.0), (-95.0, 103.5)]}),
-    ("vb1_ret", "ground", "frame.vb1_bot", "frame.gnd", T2, 8.0),
-    ("e1", "ground", "core.e1@38,130.85", "frame.gnd_s1@42,130.85", T2, 8.0, [(42.0, 130.85)]),
-    ("gs1", "ground", "frame.gnd_s1@49,141", "frame.gnd", T1, 8.0, {"via": [(49.0, 171.0), (-140.0, 171.0)]}),
-    ("vcc1_ret", "ground", "frame.vcc1_bot", "frame.gnd_s1@49,146", T1, 5.0, {"via": [(49.0, 182.5)]}),
-    ("vcas1", "bias", "core.vcas1", "frame.vcas1_top", T2, 3.0, {"lead": [(5.0, 140.67), (5.0, 154.0)], "via": [(5.0, 161.0)]}),
-    ("vcas1_ret", "ground", "frame.vcas1_bot", "frame.gnd", T2, 8.0, {"via": [(-94.0, 141.0), (-94.0, 156.0), (-140.0, 156.0)]}),
-    # bias and test pins, DC only
-    ("vb1_dc", "bias", "frame.vb1_top", "core.vb1", M4, 2.0, {"via": [(-97.0, 91.5), (-97.0, -50.0), (178.0, -50.0), (178.0, 92.54)]}),
-    ("vb3_dc", "bias", "frame.vb3_top", "core.vb3", M4, 2.0, {"via": [(90.0, 229.0), (90.0, 310.0), (280.0, 310.0), (280.0, 96.0), (171.94, 96.0)]}),
-    ("iref", "bias", "frame.iref", "core.iref", T2, 2.0, {"via": [(300.0, -50.0), (163.0, -50.0), (163.0, 80.0), (42.0, 80.0)]}),
-    ("test", "bias", "frame.test", "core.test", T2, 2.0, {"via": [(200.0, -56.0), (27.36, -56.0)]}),
-    ("vdd_dig", "supply", "frame.vdd_dig", "core.vdd_dig", T2, 2.0),
-    ("sub", "ground", "frame.sub", "core.sub", T1, 2.0, {"via": [(100.0, -52.0), (6.2, -52.0)]}),
-    ("gdc", "ground", "core.gnd_dc@-2.5,35.5", "frame.gnd", T1, 8.0),
-    ("vcc_core_ret", "ground", "frame.vcc_core_bot", "core.gnd_dc@-2.5,8", T1, 5.0, {"via": [(-2.5, -25.5)]}),
-    # supply: the pad to its decap, the damped feed of stage 1, the feeds of stage 2 and the core
-    ("vcc_pad", "supply", "frame.vcc", "frame.vcc_pad_top", T2, 10.0, {"via": [(150.0, 403.0)]}),
-    ("vcc_pad_ret", "ground", "frame.vcc_pad_bot", "frame.gnd", T1, 10.0, {"via": [(20.0, 314.0), (-159.0, 314.0)]}),
-    ("feed1_in", "supply", "frame.vcc_pad_top@70,403", "frame.r_feed1_a", T2, 8.0, {"via": [(90.0, 403.0), (90.0, 342.0)]}),
-    ("feed1_out", "supply", "frame.r_feed1_b", "frame.vcc1_top", T1, 8.0, {"via": [(125.0, 342.0), (125.0, 303.0), (-20.0, 303.0), (-20.0, 219.5)]}),
-    ("vfeed2", "supply", "frame.vcc_pad_top", "core.vfeed2@54.3,178.7", M5, 8.0, {"via": [(84.0, 403.0), (84.0, 198.0), (54.3, 198.0)]}),
-    ("vcc_core", "supply", "frame.vcc_pad_top@-30,403", "core.vcc@-0.5,56", M5, 6.0, {"via": [(-93.0, 403.0), (-93.0, 24.0), (-0.5, 24.0)]}),
-    ("vcc_core_site", "supply", "core.vcc@-0.5,56", "frame.vcc_core_top", M5, 5.0, {"via": [(-0.5, 24.0), (-42.0, 24.0)]}),
-    # the two pad grounds joined below the pad row
-    ("join", "ground", "frame.gnd@-159.5,-30", "frame.gnd_o", T1, 20.0, {"via": [(-159.5, -125.0), (359.5, -125.0)]}),
+    ("b1", "signal", "core.b1@-91.1,131.9", "fp.l_in.s1", T2, 4.0, {"via": [(-91.1, 160.0)]}),
+    ("l_in_cold", "signal", "fp.l_in.s2", "frame.vb1_top", T2, 4.0, {"via": [(-96.0, 236.5)]}),
+    ("l_in_ring", "ground", "fp.l_in.g2", "frame.gnd@-120,197", T1, 2.0, {"via": [(-100.0, 197.0)]}),
+    # vcas1: the snubbed site behind stage 1's own bypass, on Metal5 under the input strap
+    ("vcas1", "bias", "core.vcas1", "frame.vcas1_top", M5, 1.5,
+     {"via": [(-108.0, 140.67), (-108.0, 100.5), (-150.0, 100.5)]}),
+    # the bases' DC bias from tap_bias to the sites that the input coil and the secondary stand on
+    ("vb1_dc", "bias", "core.vb1", "frame.vb1_top", M4, 2.0,
+     {"via": [(244.97, -7.0), (-146.0, -7.0), (-146.0, 50.0), (-165.0, 50.0), (-165.0, 204.5), (-100.0, 204.5), (-100.0, 236.5)]}),
+    ("vb3_dc", "bias", "core.vb3", "frame.vb3_top", M4, 2.0,
+     {"via": [(257.0, 34.5), (257.0, 56.0), (46.0, 56.0), (46.0, 110.5)]}),
+    # stage-1 tap: the emitter strap, whose length is the stage's degeneration, the bridge to the
+    # input pad ground, and the core's DC ground
+    ("e1", "ground", "core.e1@-77,126.5", "frame.gnd_s1@-77,112", T2, 12.0),
+    ("gs1", "ground", "frame.gnd@-110,80", "frame.gnd_s1@-101,80", M3, 38.0),
+    ("gdc", "ground", "core.gnd_dc", "frame.gnd_s1@-3.5,72", T2, 3.0, {"via": [(-3.5, 64.3)]}),
+    # the substrate tie: as wide as its pad and from the pad's edge, so that the core's substrate
+    # capacitance resonates with it far above the band
+    ("sub", "ground", "frame.sub@6.2,-10.5", "core.sub", T2, 40.0),
+    ("test", "bias", "frame.test", "core.test", T2, 2.0, {"via": [(130.0, -20.0), (36.0, -20.0), (36.0, 24.5)]}),
+    ("iref", "bias", "frame.iref", "core.iref", T2, 2.0, {"via": [(190.0, -10.0), (120.03, -10.0)]}),
+    ("vdd_dig", "supply", "frame.vdd_dig", "core.vdd_dig", T1, 2.0, {"via": [(70.0, -1.0), (1.7, -1.0)]}),
+    # primary: c1 to the transformer, its cold end to vcc_s1, and vcc_s1 on to the vcc1 site
+    ("c1", "signal", "core.c1@-67,145.64", "fp.xfmr.p1", T2, 4.0, {"via": [(-46.5, 145.64), (-46.5, 148.5)]}),
+    ("xfmr_p2", "signal", "fp.xfmr.p2", "core.vcc_s1@-67,169.69", T2, 4.0, {"via": [(-48.5, 157.5), (-48.5, 169.69)]}),
+    ("vcc1", "supply", "core.vcc_s1@-67.5,170", "frame.vcc1_top@-67.5,193", T2, 5.0, {"via": [(-67.5, 182.0)]}),
+    ("xfmr_ring", "ground", "fp.xfmr.g2", "frame.gnd@-55,181", M3, 2.0, {"via": [(-55.0, 165.5)]}),
+    # secondary: s1 onto stage 2's base spine, s2 down to the vb3 site
+    ("b3", "signal", "fp.xfmr.s1", "core.b3@65.9,150.84", T2, 4.0, {"via": [(65.9, 157.5)]}),
+    ("xfmr_s2", "signal", "fp.xfmr.s2", "frame.vb3_top", T2, 4.0,
+     {"via": [(50.0, 148.5), (50.0, 111.5)]}),
+    # stage-2 tap: the strap from its spine, and the bridges to the stage-1 tap and the output ground
+    ("gs2", "ground", "core.gnd_s2@70.1,124", "frame.gnd_s2@76,119", T2, 2.1, {"via": [(70.1, 119.0)]}),
+    ("join", "ground", "frame.gnd_s1@34,80", "frame.gnd_s2@46,80", M3, 38.0),
+    ("gs2_o", "ground", "frame.gnd_s2@176,104", "frame.gnd_o@184,104", M3, 30.0),
+    # output: c2 to the shunt coil, its cold end to the vcc2 site, which vcc_s2 also reaches; out
+    # to the series coil, on to the detector's input and from there to the rf_out pad
+    ("c2", "signal", "core.c2@81,164", "fp.l_c2.s1", T2, 4.0, {"via": [(88.0, 164.0), (88.0, 155.5), (103.5, 155.5)]}),
+    ("l_c2_cold", "signal", "fp.l_c2.s2", "frame.vcc2_top", T2, 6.0, {"via": [(102.0, 145.5), (102.0, 110.5)]}),
+    ("l_c2_ring", "ground", "fp.l_c2.g2", "frame.gnd_s2@111,119", T2, 3.0, {"via": [(107.5, 124.0), (111.0, 124.0)]}),
+    ("vcc_s2", "supply", "core.vcc_s2@81.83,181", "frame.vcc2_top@140,110.5", T1, 4.0,
+     {"via": [(166.0, 181.0), (166.0, 110.5)]}),
+    ("out", "signal", "core.out@68.05,176.2", "fp.l_out.s1", T2, 4.0, {"via": [(68.05, 180.0), (75.5, 180.0)]}),
+    ("det_in", "signal", "fp.l_out.s2", "core.det_in@171.91,183.53", T2, 8.0, {"via": [(84.5, 183.53)]}),
+    ("rf_out", "signal", "core.det_in@171.91,183.53", "frame.rf_out", T2, 8.0, {"via": [(171.91, 215.0)]}),
+    ("l_out_ring", "ground", "fp.l_out.g2", "frame.gnd_o@188,250", T1, 2.0,
+     {"via": [(92.5, 186.0), (130.0, 186.0), (130.0, 250.0)]}),
+    # supply: the pad to its decap, the damped feed of stage 1, the feed of stage 2 and the core's
+    ("vcc_pad", "supply", "frame.vcc", "frame.vcc_pad_top", T2, 10.0, {"via": [(-110.0, 341.0)]}),
+    ("feed1_in", "supply", "frame.vcc_pad_top", "frame.r_feed1_a", T1, 4.0, {"via": [(-134.0, 341.0), (-134.0, 274.0)]}),
+    ("feed1_out", "supply", "frame.r_feed1_b", "frame.vcc1_top", T1, 4.0, {"via": [(-54.0, 274.0), (-54.0, 204.5)]}),
+    ("vfeed2", "supply", "frame.vcc_pad_top", "core.vfeed2@54.27,178.12", T1, 4.0,
+     {"via": [(-138.0, 352.0), (10.0, 352.0), (10.0, 207.0), (38.5, 207.0), (38.5, 186.0), (54.27, 186.0)]}),
+    ("vcc_core", "supply", "frame.vcc_pad_top", "frame.vcc_core_top", T1, 4.0,
+     {"via": [(-138.0, 358.0), (-245.0, 358.0), (-245.0, -4.0), (-14.0, -4.0), (-14.0, 86.5)]}),
+    ("vcc_core_site", "supply", "core.vcc", "frame.vcc_core_top", M5, 3.0, {"via": [(1.7, 86.5)]}),
 ]

@@ -1036,6 +1036,25 @@ proc draw_stage1 {} {
   via 6 $rpad
   rect m7 [expr {$e1 + 0.1}] [expr {$e4 - 0.1}] [expr {$e3 - 0.1}] [expr {$e4 + 2.7}]
   pin vcc_s1 m7 [list [expr {$e1 + 0.1}] [expr {$e4 - 0.1}] [expr {$e3 - 0.1}] [expr {$e4 + 2.7}]]
+  set rtop [list [expr {$e1 + 0.1}] [expr {$e4 + 0.1}] [expr {$e3 - 0.1}] [expr {$e4 + 2.2}]]
+
+  # Cb2 over the collector pad, left of R1: the local bypass of Q2's base. Its top plate reaches
+  # the vcas1 pin on TopMetal1 round the pad's west end, its bottom plate R1's top contact on Metal5.
+  set cb [lindex [pick tap_stage1 {vcas1 vcc_s1}] 0]
+  set cbname [lindex $cb 0]
+  set cbcell [lindex $cb 1]
+  lassign [lindex $term($cbcell,bottom) 0] p1 p2 p3 p4
+  lassign $c1pad ca cb_ cc cd
+  place $cbcell $cbname [expr {$ca - $p1}] [expr {$cd + 2.6 - $p2}]
+  lassign [term $cbname top] t1 t2 t3 t4
+  lassign [term $cbname bottom] b1 b2 b3 b4
+  set xw -2.0
+  rect m6 $xw [expr {$t2 + 1.0}] [expr {$t1 + 1.0}] [expr {$t2 + 3.0}]
+  rect m6 [expr {$xw - 1.0}] [expr {$yv - 1.05}] [expr {$xw + 1.0}] [expr {$t2 + 3.0}]
+  rect m6 [expr {$xw - 1.0}] [expr {$yv - 1.05}] [expr {$xv + 1.05}] [expr {$yv + 1.05}]
+  lassign $rtop r1x r2y r3x r4y
+  rect m5 [expr {$b3 - 2.0}] [expr {min($b2, $r2y)}] $b3 [expr {max($b4, $r4y)}]
+  rect m5 [expr {$b3 - 2.0}] $r2y [expr {$r1x + 1.0}] $r4y
 
   # sense1 out to the right on Metal3
   lassign $sense_at x y
@@ -1288,21 +1307,36 @@ proc draw_core {} {
   set block tap_core
   load tap_core -silent
   put tap_mux 3.0 27.5
-  put tap_det 104.0 170.5
-  put tap_bias 44.0 93.7
-  put tap_stage1 18.3 134.4
+  put tap_det 184.1 170.5
+  put tap_bias 122.03 33.72
+  # Stage 1 sits west of the notch that the interstage transformer's footprint takes, so that
+  # its collector pins and stage 2's base spine face the transformer's two sets of leads.
+  put tap_stage1 -86.7 134.4
   put tap_stage2 58.0 151.4
 
-  # sense1 and sense2: straight down from the stages onto the ends of the mirror's gate straps
+  # sense2 straight down from stage 2 onto the end of the mirror's gate strap; sense1 down
+  # beside stage 1, east on Metal5 under the notch, and down onto the same strap's other end
   lassign [bmid tap_mux sense1] x ys
-  foreach stage {tap_stage1 tap_stage2} net {sense1 sense2} xdrop {47.5 100.0} {
-    lassign [bpin $stage $net] layer r
-    lassign [mid $r] x y
-    rect m3 [lindex $r 0] [expr {$y - 0.2}] [expr {$xdrop + 0.2}] [expr {$y + 0.2}]
-    up_to 3 6 $xdrop $y
-    vwire m6 $xdrop $ys $y
-    up_to 1 6 $xdrop $ys
-  }
+  lassign [bpin tap_stage2 sense2] layer r
+  lassign [mid $r] x y
+  set xdrop 100.0
+  rect m3 [lindex $r 0] [expr {$y - 0.2}] [expr {$xdrop + 0.2}] [expr {$y + 0.2}]
+  up_to 3 6 $xdrop $y
+  vwire m6 $xdrop $ys $y
+  up_to 1 6 $xdrop $ys
+  lassign [bpin tap_stage1 sense1] layer r
+  lassign [mid $r] x y
+  set xside -59.5
+  set xdrop 47.5
+  set yrun 95.0
+  rect m3 [lindex $r 0] [expr {$y - 0.2}] [expr {$xside + 0.2}] [expr {$y + 0.2}]
+  up_to 3 6 $xside $y
+  vwire m6 $xside $yrun $y
+  up_to 5 6 $xside $yrun
+  hwire m5 $yrun $xside $xdrop 0.6
+  up_to 5 6 $xdrop $yrun
+  vwire m6 $xdrop $ys $yrun
+  up_to 1 6 $xdrop $ys
 
   # det and dm: Metal5 down from the detector and across over the bias, into the mux from above,
   # 10 um apart and clear of the top metals, which would double their capacitance
@@ -1325,12 +1359,16 @@ proc draw_core {} {
   rect m2 [lindex $r 0] [lindex $r 1] [lindex $r 2] $yvcc
   lassign [bmid tap_bias vcc] xb yb
   lassign [bmid tap_det vcc] xv yv
-  vwire m6 $xb $yvcc $yv
+  vwire m6 $xb $yvcc [expr {$yb + 6.0}]
   up_to 5 6 $xb [expr {$yb + 6.0}]
   up_to 6 7 $xb $yvcc
-  up_to 4 6 $xb $yv
-  hwire m4 $yv $xb $xv 0.4
-  hwire m7 $yvcc $xm $xb
+  # the detector's feed rises through its own east part, as far into it as it always ran
+  set xf 239.84
+  up_to 6 7 $xf $yvcc
+  vwire m6 $xf $yvcc $yv
+  up_to 4 6 $xf $yv
+  hwire m4 $yv $xf $xv 0.4
+  hwire m7 $yvcc $xm $xf
   pin vcc m7 [list [expr {$xm - 1.05}] [expr {$yvcc - 1.05}] [expr {$xm + 1.05}] [expr {$yvcc + 1.05}]]
 
   # gnd_dc: mux trunk, bias and the detector's spine on one TopMetal2 line over the bias
@@ -1364,19 +1402,33 @@ proc draw_core {} {
   up_to 1 4 $x2 $y2
   hwire m4 $y2 $x2 $xc 0.4
   up_to 4 6 $xc $y2
+  # vcas1 runs west between the vcc and gnd_dc lines, rises beside stage 1 and reaches its pin
+  # from the east, between the emitter strap and the collector pad, so that TopMetal2 around
+  # stage 1 and under the notch stays free for the ground plates
   lassign [bmid tap_stage1 vcas1] xs ys
-  lassign [lindex [bpin tap_stage1 rf_in] 1] r1 r2 r3 r4
-  set xl [expr {$r3 + 4.3}]
-  set yh 119.8
+  set xl -55.5
+  set yh 60.1
   vwire m6 $xa $y1 $yh
   up_to 6 7 $xa $yh
   hwire m7 $yh $xl $xa
-  vwire m7 $xl $yh $ys
-  hwire m7 $ys $xl $xs
+  up_to 6 7 $xl $yh
+  vwire m6 $xl $yh $ys
+  up_to 6 7 $xl $ys
+  hwire m7 $ys $xs $xl
+  # vcas2 leaves stage 2 eastward, drops beside it and runs east under the ground plate, so that
+  # nothing of the core is left east of stage 2 above the bias
   lassign [bmid tap_stage2 vcas2] xs ys
-  vwire m6 $xc $y2 $ys
-  up_to 6 7 $xc $ys
-  hwire m7 $ys $xs $xc
+  set xr 94.0
+  set yq 70.0
+  set yt 150.5
+  vwire m6 $xc $y2 $yq
+  up_to 6 7 $xc $yq
+  hwire m7 $yq $xr $xc
+  up_to 6 7 $xr $yq
+  vwire m6 $xr $yq $yt
+  up_to 6 7 $xr $yt
+  hwire m7 $yt $xs $xr
+  vwire m7 $xs $yt $ys
 
   # ports labelled over the blocks' own pins
   foreach name {rf_in b1 e1 vcas1 c1 vcc_s1} { port_at $name tap_stage1 }

@@ -21,6 +21,8 @@ CUTS = {
     "Metal1": ("Via1", 0.19, 0.22), "Metal2": ("Via2", 0.19, 0.22), "Metal3": ("Via3", 0.19, 0.22),
     "Metal4": ("Via4", 0.19, 0.22), "Metal5": ("TopVia1", 0.42, 0.42), "TopMetal1": ("TopVia2", 0.9, 1.06),
 }
+# Vn.b1: the space of Via1 to Via4 in an array of more than 3 rows and 3 columns, in one direction
+ARRAY_SPACE_UM = {"Metal1": 0.29, "Metal2": 0.29, "Metal3": 0.29, "Metal4": 0.29}
 GRID = 0.005
 
 # The probepad type draws no dfpad, and the kit's deck then wants slits in its 40 um of
@@ -32,6 +34,18 @@ FINGER_UM = 11.8
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def um(value):
+    """A length in um as database units of 1 nm, on the 5 nm grid."""
+    return int(round(snap(value) * 1000))
+
+
+def region_of(boxes):
+    region = pya.Region()
+    for x1, y1, x2, y2 in boxes:
+        region.insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
+    return region.merged()
 
 
 class Drawing:
@@ -46,19 +60,44 @@ class Drawing:
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
     def cuts(self, metal, x1, y1, x2, y2):
-        """An array of the cuts above a metal, centred in the box and as many as fit."""
+        """An array of the cuts above a metal, centred in the box and as many as fit. An array of
+        Via1 to Via4 more than 3 by 3 keeps the wider space of Vn.b1 along x."""
         layer, side, space = CUTS[metal]
-        pitch = side + space
-        across = int(math.floor((x2 - x1 + space) / pitch + 1e-9))
-        up = int(math.floor((y2 - y1 + space) / pitch + 1e-9))
+        pitch_y = side + space
+        up = int(math.floor((y2 - y1 + space) / pitch_y + 1e-9))
+        across = int(math.floor((x2 - x1 + space) / pitch_y + 1e-9))
+        space_x = space
+        if metal in ARRAY_SPACE_UM and across > 3 and up > 3:
+            space_x = ARRAY_SPACE_UM[metal]
+            across = int(math.floor((x2 - x1 + space_x) / (side + space_x) + 1e-9))
+        pitch_x = side + space_x
         if across < 1 or up < 1:
             raise SystemExit(f"tap_frame: no {layer} fits in ({x1:g}, {y1:g}, {x2:g}, {y2:g})")
-        left = snap(x1 + (x2 - x1 - (across * pitch - space)) / 2)
-        bottom = snap(y1 + (y2 - y1 - (up * pitch - space)) / 2)
+        left = snap(x1 + (x2 - x1 - (across * pitch_x - space_x)) / 2)
+        bottom = snap(y1 + (y2 - y1 - (up * pitch_y - space)) / 2)
         for i in range(across):
             for j in range(up):
-                x, y = left + i * pitch, bottom + j * pitch
+                x, y = snap(left + i * pitch_x), snap(bottom + j * pitch_y)
                 self.rect(layer, x, y, x + side, y + side)
+
+    def region(self, layer, region):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def cuts_in(self, metal, region, inset):
+        """The cuts above a metal on a grid, each wholly inside the region shrunk by inset."""
+        layer, side, space = CUTS[metal]
+        space_x = ARRAY_SPACE_UM.get(metal, space)
+        box = region.bbox()
+        grid = pya.Region()
+        pitch_x, pitch_y = um(side + space_x), um(side + space)
+        x = box.left
+        while x < box.right:
+            y = box.bottom
+            while y < box.top:
+                grid.insert(pya.Box(x, y, x + um(side), y + um(side)))
+                y += pitch_y
+            x += pitch_x
+        self.region(layer, grid.inside(region.sized(-um(inset))))
 
     def label(self, text, x, y):
         self.top.shapes(self.layout.layer(*PIN_TEXT)).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
@@ -93,8 +132,8 @@ class Drawing:
         return sorted(((b.left, b.bottom, b.right, b.top) for b in boxes), key=lambda b: (b[0], b[1]))
 
 
-def resistor_cell(drawing, ohm):
-    width, length = plan.resistor_size(ohm)
+def resistor_cell(drawing, ohm, snubber=False):
+    width, length = plan.resistor_size(ohm, snubber)
     model = plan.RESISTOR_MODEL
     name = f"{model}_w{width:g}_l{length:g}".replace(".", "p")
     parameters = {"w": f"{width:g}u", "l": f"{length:g}u"}
@@ -144,9 +183,117 @@ def draw_tie(drawing):
     drawing.rect("TopMetal1", pad_east - 1.0, cy - 1.25, x2 + 0.5, cy + 1.25)
 
 
+# A plane wider than 30 um both ways needs slits (Slt.c). Its slits lie in rows of SLIT_UM,
+# SLIT_PITCH_UM apart, each SLIT_LENGTH_UM long with SLIT_GAP_UM of metal between, every other row
+# set half a pitch along, on one grid for the whole frame; so every 30 um square of the plane
+# meets a slit, and the plane stays one piece. They are cut only where the plane is over 30 um
+# wide both ways. Metal3 that leaves a ground pad runs at least PAD_EXIT_UM (Pad.fR), and a
+# landing's stack needs whole metal, so no slit comes near either.
+SLIT_UM = 3.0
+SLIT_PITCH_UM = 25.0
+SLIT_LENGTH_UM = 18.0
+SLIT_GAP_UM = SLIT_PITCH_UM - SLIT_LENGTH_UM
+SLOT_FREE_UM = 30.0
+
+
+def slits(box):
+    """The slit pattern over a box (x1, y1, x2, y2), as a region."""
+    x1, y1, x2, y2 = box
+    found = []
+    row = math.floor(y1 / SLIT_PITCH_UM)
+    while row * SLIT_PITCH_UM < y2:
+        shift = SLIT_PITCH_UM / 2 if row % 2 else 0.0
+        column = math.floor((x1 - shift) / SLIT_PITCH_UM) - 1
+        while column * SLIT_PITCH_UM + shift < x2:
+            left = column * SLIT_PITCH_UM + shift
+            bottom = row * SLIT_PITCH_UM + SLIT_PITCH_UM / 2
+            found.append((left, bottom, left + SLIT_LENGTH_UM, bottom + SLIT_UM))
+            column += 1
+        row += 1
+    return region_of(found)
+
+
+def wide_part(region):
+    """The part of a region that is over SLOT_FREE_UM wide in every direction."""
+    half = um(SLOT_FREE_UM / 2)
+    return region.sized(-half).sized(half) & region
+
+
+def slitted(region, keep=None):
+    """A region with the slits cut where it is wide, sparing the region keep."""
+    box = region.bbox()
+    cut = slits((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)) & wide_part(region)
+    if keep is not None:
+        cut = cut - keep
+    return region - cut
+
+
+def plane_cutouts(name):
+    """Where the plane of a net is left out: under the snubber resistor of each site on it."""
+    boxes = []
+    for site in plan.SITES:
+        if plan.site_ground(site) == name and plan.SITES[site]["snubber"]:
+            x1, y1, x2, y2 = plan.site_box(site)
+            ceiling = plan.site_bands(site)[1][1] - plan.SNUBBER_BAND_UM
+            boxes.append((x1 - 1.0, ceiling + 3.0, x2 + 1.0, y2 + 1.0))
+    return region_of(boxes)
+
+
+def plane_metal(name):
+    """The Metal3 of a net's plane as drawn: its boxes less the cutouts, with its slits."""
+    return slitted(region_of(plan.plate_boxes(name)) - plane_cutouts(name), plane_keep(name))
+
+
+def plane_keep(name):
+    """Where the plane of a net has no slit: its ground pads and their exits, and its landings."""
+    grow = frame.PAD_EXIT_UM + 1.0
+    boxes = [(x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+             for x1, y1, x2, y2 in (plan.pad_box(pad) for pad, net in plan.PAD_NET.items() if net == name)]
+    boxes += [(x1 - 1.0, y1 - 1.0, x2 + 1.0, y2 + 1.0) for x1, y1, x2, y2 in plan.landing_boxes(name)]
+    return region_of(boxes)
+
+
+# a landing's stack keeps this far from the ground pad that its TopMetal2 meets
+STACK_GAP_UM = 2.5
+
+
+def stack_down(drawing, x1, y1, x2, y2, low="Metal3"):
+    """Metal from TopMetal2 down to a low metal over one box, with every cut level filled."""
+    order = ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    for metal in order[order.index(low):]:
+        drawing.rect(metal, x1, y1, x2, y2)
+    for metal in order[order.index(low):-1]:
+        inset = 0.5 if metal in ("Metal5", "TopMetal1") else 0.3
+        drawing.cuts(metal, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
 def draw_plates(drawing):
-    for name, (x1, y1, x2, y2) in plan.PLATES.items():
-        drawing.rect("TopMetal2", x1, y1, x2, y2)
+    """Each ground plane on Metal3, and its TopMetal2 landings stacked down to it; a landing that
+    meets a ground pad stops short of it, and the pad's TopMetal2 reaches it."""
+    for name in plan.PLATES:
+        pads = [plan.pad_box(pad) for pad, net in plan.PAD_NET.items() if net == name]
+        drawing.region("Metal3", plane_metal(name))
+        if plan.top_boxes(name):
+            drawing.region("TopMetal2", slitted(region_of(plan.top_boxes(name))))
+        for box in plan.landing_boxes(name):
+            drawing.rect("TopMetal2", *box)
+            x1, y1, x2, y2 = box
+            for pad in pads:
+                if frame.gap(box, pad) < 0:
+                    # the stack sits beyond the pad's edge on the side where the landing reaches
+                    # furthest, clear of the pad's TopMetal1 and TopVia2 (TM1.b, TV2.b)
+                    beyond = {"west": pad[0] - x1, "east": x2 - pad[2], "south": pad[1] - y1, "north": y2 - pad[3]}
+                    side = max(beyond, key=beyond.get)
+                    if side == "west":
+                        x2 = min(x2, pad[0] - STACK_GAP_UM)
+                    elif side == "east":
+                        x1 = max(x1, pad[2] + STACK_GAP_UM)
+                    elif side == "south":
+                        y2 = min(y2, pad[1] - STACK_GAP_UM)
+                    else:
+                        y1 = max(y1, pad[3] + STACK_GAP_UM)
+            if x2 - x1 > 3.0 and y2 - y1 > 3.0:
+                stack_down(drawing, x1, y1, x2, y2)
 
 
 def draw_site(drawing, name):
@@ -171,16 +318,35 @@ def draw_site(drawing, name):
     if columns:
         drawing.rect("Metal5", left - 0.6, bottom + 1.8, left + units_width + 0.6, floor + units_height + 0.6)
     drawing.rect("Metal5", left - 0.6, bottom + 1.8, left + caps_width + 0.6, floor)
-    drawing.cuts("Metal5", left + 0.5, bottom + 1.9, left + caps_width - 0.5, bottom + 2.32)
-    drawing.rect("TopMetal1", left, bottom, right, bottom + 3.0)
-    drawing.cuts("TopMetal1", left + 0.5, bottom + 0.5, right - 0.5, bottom + 1.4)
-    drawing.rect("TopMetal2", left, bottom, right, bottom + 3.0)
     top_side, bottom_side = site.get("pins", ("north", "south"))
-    if bottom_side == "south":
-        drawing.rect("TopMetal2", middle - 2.0, y1, middle + 2.0, bottom + 3.0)
+    if plan.site_ground(name):
+        # the bottom plates go straight down to the ground plane under the site
+        # the strip and the units' block overlap, so each stack takes its own part: the block,
+        # and the strip beyond it under the snubber cap
+        if columns:
+            plates = [(left - 0.6, bottom + 1.8, left + units_width + 0.6, floor + units_height + 0.6)]
+            if caps_width > units_width + 2.0:
+                plates.append((left + units_width + 1.2, bottom + 1.8, left + caps_width + 0.6, floor))
+        else:
+            plates = [(left - 0.6, bottom + 1.8, left + caps_width + 0.6, floor)]
+        # through Metal4 slit as the plane is, with Via4 wherever there is Metal4 and Via3 wherever
+        # the plane is under it
+        plane = plane_metal(plan.site_ground(name))
+        for plate in plates:
+            metal4 = slitted(region_of([plate]))
+            drawing.region("Metal4", metal4)
+            drawing.cuts_in("Metal4", metal4, 0.1)
+            drawing.cuts_in("Metal3", metal4 & plane, 0.1)
     else:
-        edge, inner = (x1, left) if bottom_side == "west" else (right, x2)
-        drawing.rect("TopMetal2", edge, bottom, inner, bottom + 3.0)
+        drawing.cuts("Metal5", left + 0.5, bottom + 1.9, left + caps_width - 0.5, bottom + 2.32)
+        drawing.rect("TopMetal1", left, bottom, right, bottom + 3.0)
+        drawing.cuts("TopMetal1", left + 0.5, bottom + 0.5, right - 0.5, bottom + 1.4)
+        drawing.rect("TopMetal2", left, bottom, right, bottom + 3.0)
+        if bottom_side == "south":
+            drawing.rect("TopMetal2", middle - 2.0, y1, middle + 2.0, bottom + 3.0)
+        else:
+            edge, inner = (x1, left) if bottom_side == "west" else (right, x2)
+            drawing.rect("TopMetal2", edge, bottom, inner, bottom + 3.0)
 
     # units; TopMetal2 fingers over the columns, joined by a strip across the top, keep every
     # plate under 30 um so that it needs no slits (Slt.c)
@@ -218,7 +384,7 @@ def draw_site(drawing, name):
     drawing.rect("TopMetal1", left, ceiling + 2.0, right, ceiling + 4.0)
 
     # resistor: its south bar on the snubber node, its north bar on the top net
-    resistor, width, _ = resistor_cell(drawing, site["snubber"]["ohm"])
+    resistor, width, _ = resistor_cell(drawing, site["snubber"]["ohm"], snubber=True)
     trans = drawing.place(resistor, middle - width / 2, ceiling + 4.4)
     south, north = sorted(drawing.shapes_of(resistor, "Metal1", trans), key=lambda b: b[1])
     start, end = south[0], south[2]

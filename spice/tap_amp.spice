@@ -33,9 +33,9 @@ xr_vcas2 core_vcas2 vcas2_c metal_strap l={route_vcas2}
 xr_det_in core_det_in det_c metal_strap l={route_det_in}
 
 * decaps, snubbers, feed resistor, ground plates and pads
-xframe rf_in rf_out vcc vdd_dig sub test iref gnd gnd_o gnd_s1 gnd_s2 vb1_top vb1_bot vcas1_top
-+ vcas1_bot vcc1_top vcc1_bot vb3_top vb3_bot vcas2_top vcas2_bot vcc2_top vcc2_bot
-+ vcc_core_top vcc_core_bot vcc_pad_top vcc_pad_bot r_feed1_a r_feed1_b tap_frame
+* (every site stands on a ground plane, which is its bottom plate's net)
+xframe rf_in rf_out vcc vdd_dig sub test iref gnd gnd_s1 gnd_s2 gnd_o vb1_top vcc1_top vcas1_top
++ vb3_top vcc2_top vcc_core_top vcc_pad_top r_feed1_a r_feed1_b tap_frame
 
 * inductors on their footprints: input match, interstage, output network; each ring is one
 * net, which one strap of the floorplan takes from its g2 end

@@ -64,8 +64,30 @@ def test_stretch_rows_take_their_status_from_the_notes():
     assert datasheet.row_status(report, "report.json") == {"s21": "met", "nf": "unmet", "iip3": "unmet"}
 
 
+def test_unmet_rows_are_named_and_stretch_rows_left_out():
+    specs = {"s21": {}, "k": {}, "nf": {}, "iip3": {"stretch": True}}
+    status = {"s21": "met", "k": "unmet", "nf": "unmet", "iip3": "unmet"}
+    sentence = datasheet.unmet_sentence(status, specs)
+    assert sentence.endswith("lists: ``k``, ``nf``.")
+    assert "s21" not in sentence and "iip3" not in sentence
+    assert datasheet.unmet_sentence({"s21": "met", "iip3": "unmet"}, specs) == ""
+
+
 def test_missing_run_writes_nothing(tmp_path, capsys):
     out = tmp_path / "datasheet.rst"
     assert datasheet.main([str(tmp_path / "prism_tap"), str(tmp_path / "tap_core"), "no run", "--out", str(out)]) == 1
     assert "report.json" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_supply_feed_reads_the_bench_lines(tmp_path):
+    path = tmp_path / "supplies.inc"
+    path.write_text(".param feed_l = 1.5n\nvsup sup 0 {vdd}\nrsup sup feed 0.35\nlfeed feed vcc {feed_l}\n")
+    assert datasheet.supply_feed(path) == (1.5, 0.35)
+
+
+def test_supply_feed_without_its_lines_fails(tmp_path):
+    path = tmp_path / "supplies.inc"
+    path.write_text(".param feed_l = 1.5n\nvsup sup 0 {vdd}\n")
+    with pytest.raises(SystemExit):
+        datasheet.supply_feed(path)

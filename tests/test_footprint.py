@@ -50,3 +50,24 @@ def test_transformer_ports_in_a_row():
 def test_secondary_too_large_fails():
     with pytest.raises(ValueError):
         footprint.Transformer(60e-12, 150e-12, 5.0, 14.0)
+
+
+def test_opposed_transformer_leads_face_apart():
+    transformer = footprint.OpposedTransformer(183e-12, 70e-12, 5.0, 14.0)
+    ports = transformer.ports()
+    assert ports["p1"][1] == ports["p2"][1] == 0.0
+    # the secondary's leads end beyond the primary's top flat, a lead length out
+    top = transformer.centre[1] + transformer.primary.outer / 2
+    assert ports["s1"][1] == ports["s2"][1] == pytest.approx(top + 14.0)
+    primary, secondary = transformer.centrelines()
+    assert primary[0] == ports["p1"] and primary[-1] == ports["p2"]
+    assert secondary[0] == ports["s1"] and secondary[-1] == ports["s2"]
+    # p1 and s1 on opposite hands, so that both windings run clockwise from their first port
+    assert ports["p1"][0] < 0 < ports["s1"][0]
+    east, west = transformer.ring()
+    assert east[0][0] > 0 > west[0][0]
+
+
+def test_opposed_secondary_too_large_fails():
+    with pytest.raises(ValueError):
+        footprint.OpposedTransformer(150e-12, 80e-12, 5.0, 14.0)

@@ -24,7 +24,9 @@ def apart(monkeypatch):
     monkeypatch.setattr(plan, "PADS", {"rf_in": (-80.0, 100.0), "gnd_in_n": (-100.0, 200.0),
                                        "gnd_in_s": (-100.0, 0.0), "sub": (200.0, 100.0)})
     monkeypatch.setattr(plan, "PAD_NET", {"gnd_in_n": "gnd", "gnd_in_s": "gnd"})
-    monkeypatch.setattr(plan, "PLATES", {"gnd": (-130.0, -20.0, -115.0, 220.0)})
+    monkeypatch.setattr(plan, "PLATES", {"gnd": (-130.0, -20.0, -105.0, 220.0)})
+    monkeypatch.setattr(plan, "LANDINGS", {"gnd": [(-130.0, -8.0, -110.0, 8.0), (-130.0, 192.0, -110.0, 208.0)]})
+    monkeypatch.setattr(plan, "TOP_PLATES", {})
 
 
 def test_gap_between_boxes():
@@ -64,16 +66,17 @@ def test_pieces_apart_have_no_conflict(apart):
 def test_conflicts_name_the_pieces(apart, monkeypatch):
     monkeypatch.setitem(plan.SITES, "vb3", {"at": (50.0, 20.0), "units": 0, "snubber": SNUBBER})
     monkeypatch.setitem(plan.PADS, "rf_in", (-110.0, 100.0))
-    monkeypatch.setitem(plan.PLATES, "gnd", (-130.0, -21.0, -115.0, 220.0))
+    monkeypatch.setitem(plan.LANDINGS, "gnd", [(-130.0, -21.0, -110.0, 8.0), (-130.0, 192.0, -110.0, 208.0)])
     found = frame.conflicts()
     assert "site vb1 overlaps site vb3" in found
-    assert "pad rf_in overlaps plate gnd" in found
-    assert any(line.startswith("plate gnd runs 1.00 um past the south edge of pad gnd_in_s") for line in found)
+    assert "plane gnd runs under or beside pad rf_in" in found
+    assert any(line.startswith("landing of gnd runs 1.00 um past the south edge of pad gnd_in_s") for line in found)
+    assert "a landing of gnd is not wholly over its plane" in found
 
 
-def test_ground_pad_off_its_plate(apart, monkeypatch):
-    monkeypatch.setitem(plan.PLATES, "gnd", (-160.0, -20.0, -145.0, 220.0))
-    assert "pad gnd_in_n does not overlap its plate gnd" in frame.conflicts()
+def test_ground_pad_off_its_landings(apart, monkeypatch):
+    monkeypatch.setitem(plan.LANDINGS, "gnd", [(-130.0, -8.0, -110.0, 8.0)])
+    assert "pad gnd_in_n meets no landing of its plane gnd" in frame.conflicts()
 
 
 def test_schematic_repeats_every_device(apart):
@@ -93,4 +96,4 @@ def test_symbol_and_bench_follow_the_pins(apart):
     bench = frame_schematic.bench()
     instance = next(line for line in bench.splitlines() if line.startswith("xframe "))
     assert instance.split()[1:-1] == ["0" if pin == "gnd" else pin for pin in pins]
-    assert "print site_pf\n" in bench
+    assert "print unit_pf\n" in bench

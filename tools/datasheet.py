@@ -54,6 +54,19 @@ MODEL_FIGURES = ("s21_model_60g_db", "s21_transistor_60g_db", "nf_model_60g_db",
 # the input level of the model's gain_drop_22_db, which the compress bench must have used too
 COMPRESS_DBM = -22.0
 
+SUPPLIES = ROOT / "benches/supplies.inc"
+
+
+def supply_feed(path=SUPPLIES):
+    """(nH, ohm) of the vcc feed that every bench takes, from its own lines in the supplies file."""
+    text = Path(path).read_text()
+    inductance = re.search(r"^\.param feed_l\s*=\s*([0-9.]+)n\s*$", text, re.M)
+    resistance = re.search(r"^rsup sup feed ([0-9.]+)\s*$", text, re.M)
+    if not inductance or not resistance:
+        raise SystemExit(f"datasheet: no vcc feed (feed_l and rsup) in {path}")
+    return float(inductance.group(1)), float(resistance.group(1))
+
+
 PLOT_SIZE = (7.5, 5.625)
 PLOT_DPI = 80
 
@@ -153,6 +166,15 @@ def row_status(report, path):
     except (KeyError, TypeError, AttributeError):
         raise InputError(f"{path}: no spec check with its items") from None
     return status
+
+
+def unmet_sentence(status, specs):
+    """One sentence naming the rows of the specification that the run left unmet, or nothing."""
+    unmet = [name for name, spec in specs.items() if status.get(name) == "unmet" and not spec.get("stretch")]
+    if not unmet:
+        return ""
+    return ("The amplifier with the drawn floorplan misses the rows that signoff/pending lists: "
+            + ", ".join(f"``{name}``" for name in unmet) + ".")
 
 
 def logged(path, names):
@@ -350,7 +372,8 @@ PINS = [
     ("rf_out", "RF output", "50 ohm, AC coupled", "to the phase shifter; the detector taps it"),
     ("vcc", "supply", "{vcc}", "amplifier, bias, detector, mux and level-shifter outputs"),
     ("vdd_dig", "supply", "{vdd_dig}", "tap_ctrl and the level-shifter inputs"),
-    ("gnd", "ground", "0 V", "pad ground, the reference of both RF ports"),
+    ("gnd", "ground", "0 V", "ground of the rf_in pad group, the reference of rf_in"),
+    ("gnd_o", "ground", "0 V", "ground of the rf_out pad group, the reference of rf_out; joined to gnd only on chip"),
     ("sub", "substrate", "0 V", "substrate tie of every npn and nmos"),
     ("iref", "current input", "100 uA into the pin", "bias reference"),
     ("clk", "logic input", "vdd_dig", "tap_ctrl clock, up to 50 MHz"),
@@ -399,13 +422,16 @@ mirror senses the collector currents of both stages at 1/100. The test-mode logi
 puts one of them on the test pin through sg13_hv transmission gates, so a tester can infer the
 gain from DC readings without an RF probe.
 
-The core (both cascodes, bias, detector and mux) is drawn as tap_core. The inductors, decaps and
-ground-return network stay as models around it, with the inductance of every RF, emitter and
-ground-tap route of tap_core added as a strap from its drawn length.
+The core (both cascodes, bias, detector and mux) is drawn as tap_core, and the probe pads, ground
+planes, decap sites and stage-1 feed resistor as tap_frame. The floorplan places both with a
+reserved footprint for each inductor, which stays a model on its footprint. Every strap between
+the pieces is drawn, and its inductance and capacitance come from its drawn length and width, as
+does the inductance of every RF, emitter and ground-tap route inside tap_core.
 
 {fill(f"Every figure below comes from {text}, which ended {verdicts}, or from the model that "
        f"its ``model`` bench built in the same run. Each table and plot says whether a figure comes "
-       f"from the extracted core, the schematic, the model or tap_ctrl's own testbenches and flow.")}
+       f"from the extracted core, the schematic, the model or tap_ctrl's own testbenches and flow. "
+       + unmet_sentence(run.status, run.specs))}
 
 .. code-block:: text
 
@@ -443,6 +469,7 @@ def conditions_section(run):
     vdd_dig = supply_range(run.corners, "vdd_dig")
     temp = supply_range(run.corners, "temp")
     typical = run.corners["tt"]
+    feed_nh, feed_ohm = supply_feed()
     rows = [
         ("supply, ``vcc``", volts(vcc[0]), volts(typical["vdd"]), volts(vcc[1]), "V"),
         ("logic supply, ``vdd_dig``", volts(vdd_dig[0]), volts(typical["params"]["vdd_dig"]), volts(vdd_dig[1]), "V"),
@@ -459,6 +486,10 @@ def conditions_section(run):
 {heading("Operating conditions", "-")}
 
 {list_table(("condition", "min", "typ", "max", "unit"), rows, (40, 15, 15, 15, 15))}
+
+{fill(f"Every figure assumes that ``vcc`` is fed through {feed_nh:g} nH and {feed_ohm:g} ohm of bondwire "
+       "and pad (benches/supplies.inc), which the robust bench varies from 0 to 1 nH. Whether the amplifier "
+       "oscillates after a kick depends on that feed.")}
 
 The sign-off has four corners, each a process corner of the MOS devices with the kit's
 resistor, capacitor and HBT corners, at the edges of the supply and temperature ranges.
@@ -502,6 +533,9 @@ def electrical_section(run, text):
 The rows of the specification:
 
 {list_table(header, specification, widths)}
+
+The ``vce`` row covers the operating point and the -22 dBm tone only. The project's row
+``vce_kick`` holds the same limit over a 6 ns run after a kick at the input.
 
 The project's own rows, for the passive models, the sense reading, ringing, compression and the
 test-mode path through tap_ctrl, and the one row that the tap_core sign-off holds on its

@@ -108,13 +108,14 @@ def bench():
     names = ports()
     sites = list(plan.SITES)
     snubbed = [name for name, site in plan.SITES.items() if site["snubber"]]
-    measured = [name for name, site in plan.SITES.items() if site["units"] == 4]
+    measured = [name for name, site in plan.SITES.items() if site["units"]]
     metal = [net for net in names if net in plan.pad_pins() and net != "sub"] + list(plan.PLATES)
     metal = [net for net in metal if net not in GROUND]
     lines = [
         "prism-tap frame: decap site capacitance, snubber resistance and pad capacitance of tap_frame alone",
         "* written by tools/frame_schematic.py from layout/plan.py",
-        "* Each site is driven at its top net with its bottom net grounded. The snubber node is probed,",
+        "* Each site is driven at its top net with its bottom net, or the plane it stands on, grounded.",
+        "* The snubber node is probed,",
         "* so the units' capacitance and the snubber's series resistance come apart: with v the snubber",
         "* node and i the site current, the snubber cap is -re(i)/(w im(v)) and the units' capacitance",
         "* im(i)/w less that cap times re(v). Each feed resistor is driven at its end a. Then every pad",
@@ -125,7 +126,8 @@ def bench():
     ]
     for name in sites:
         lines.append(f"vtop_{name} {name}_top 0 dc 0 ac {{sites_ac}}")
-        lines.append(f"vbot_{name} {name}_bot 0 dc 0")
+        if not plan.site_ground(name):
+            lines.append(f"vbot_{name} {name}_bot 0 dc 0")
     for net in metal:
         lines.append(f"vmetal_{net} {net} 0 dc 0 ac {{metal_ac}}")
     for name in plan.RESISTORS:
@@ -152,13 +154,14 @@ def bench():
         if plan.SITES[name]["units"]:
             lines.append(f"let site_pf_{name} = real(cu_{name})*1e12")
             lines.append(f"print site_pf_{name}")
+            lines.append(f"let unit_pf_{name} = site_pf_{name}/{plan.SITES[name]['units']}")
     first, *rest = measured
-    lines.append(f"let site_pf = site_pf_{first}")
+    lines.append(f"let unit_pf = unit_pf_{first}")
     for name in rest:
-        lines.append(f"if site_pf_{name} lt site_pf")
-        lines.append(f"  let site_pf = site_pf_{name}")
+        lines.append(f"if unit_pf_{name} lt unit_pf")
+        lines.append(f"  let unit_pf = unit_pf_{name}")
         lines.append("end")
-    lines.append("print site_pf")
+    lines.append("print unit_pf")
     for name in plan.RESISTORS:
         lines.append(f"let feed_ohm_{name} = 1/real(-i(vfeed_{name})[0])")
         lines.append(f"print feed_ohm_{name}")

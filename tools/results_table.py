@@ -2,6 +2,7 @@
 """Writes the README's results table from a sign-off run's values.csv (generated text)."""
 
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -54,6 +55,24 @@ def table(values_csv, config):
     return "\n".join(lines)
 
 
+def unmet_rows(report_json, config):
+    """The rows of the specification that the run judged failed, stretch rows left out."""
+    specs = limits(config)
+    try:
+        items = json.loads(report_json.read_text())["checks"]["spec"]["items"]
+        failed = {item["name"] for item in items if item["status"] == "fail"}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"{report_json}: no spec check with its items ({error})")
+    return [name for name, spec in specs.items() if name in failed and not spec.get("stretch")]
+
+
+def unmet_sentence(rows):
+    if not rows:
+        return ""
+    return (" The amplifier with the drawn floorplan misses the rows that signoff/pending lists: "
+            + ", ".join(rows) + ".")
+
+
 def main():
     values_csv, config, readme = map(Path, sys.argv[1:4])
     run = sys.argv[4] if len(sys.argv) > 4 else "signoff run signoff/prism_tap.toml"
@@ -61,8 +80,10 @@ def main():
     text = readme.read_text()
     if START not in text or END not in text:
         raise SystemExit(f"{readme} has no results markers")
-    body = (f"{START}\nFrom `{run}`{where}. Each cell is the worst value at that corner, over the mismatch "
-            f"samples where the row has them.\n\n{table(values_csv, config)}\n{END}")
+    # values.csv sits in the run's spec folder, beside which the run wrote report.json
+    missed = unmet_sentence(unmet_rows(values_csv.parent.parent / "report.json", config))
+    body = (f"{START}\nFrom `{run}`{where}.{missed} Each cell is the worst value at that corner, over the "
+            f"mismatch samples where the row has them.\n\n{table(values_csv, config)}\n{END}")
     head, rest = text.split(START, 1)
     readme.write_text(head + body + rest.split(END, 1)[1])
 

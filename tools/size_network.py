@@ -14,17 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = MODELS.parent / "osdi"
 NETWORK = ROOT / "spice/network.inc"
-WORK = ROOT / "build/size"
+WORK = Path(os.environ.get("SIZE_WORK", ROOT / "build/size"))
 
 # name, kind, lower and upper bound; "param" values live in spice/network.inc, "side" and
 # "length" values are cap_cmim sides and rppd lengths of one instance in a stage schematic
 PARAMETERS = [
-    ("l_in_value", "param", 40e-12, 160e-12),
+    ("l_in_value", "param", 15e-12, 160e-12),
     ("l_p_value", "param", 60e-12, 300e-12),
     ("l_s_value", "param", 30e-12, 200e-12),
     ("k_is_value", "param", 0.30, 0.50),
     ("l_c2_value", "param", 15e-12, 160e-12),
-    ("l_out_value", "param", 15e-12, 250e-12),
+    ("l_out_value", "param", 15e-12, 400e-12),
     ("tap_stage1.C1", "side", 4e-6, 14e-6),
     ("tap_stage1.R1", "length", 1e-6, 40e-6),
     ("tap_stage2.C1", "side", 6e-6, 20e-6),
@@ -43,6 +43,10 @@ TARGETS = {
     "c1_gain": 8.5,           # |v(c1)| over the source amplitude at fast_cold
     "c2_ratio": 1.15,         # |v(c2)| over |v(rf_out)|, so Q4 sees nearly the 50 ohm load
 }
+
+# targets of the search over the inductor models around the drawn core and frame: the limits of
+# the specification with the margin kept for the strap estimates, the supply feed and mismatch
+DRAWN_TARGETS = dict(TARGETS, s21_min_db=14.0, ripple_db=2.5, s11_db=-8.0, nf_db=6.5)
 
 # models, supplies, reference, enables and the test pin, as the benches have them
 COMMON = """{header}
@@ -165,6 +169,7 @@ def network_text(values):
 
 
 CORE = ROOT / "build/xschem/tap_core.spice"
+DRAWN = False
 FRAME = ROOT / "build/xschem/tap_frame.spice"
 
 sys.path.insert(0, str(ROOT))
@@ -248,14 +253,29 @@ def evaluate(values, tag, jobs):
         results = dict(zip([w[0] for w in work], pool.map(lambda w: simulate(w[1], w[2]), work)))
     for name in table:
         results[name]["ripple"] = results[name]["s21_hi"] - results[name]["s21_lo"]
+    results["fit"] = transformer_misfit(values)
     return results
+
+
+def transformer_misfit(values):
+    """0 when the transformer fits the footprint that the floorplan draws for it, else 1."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import footprint
+    import plan
+    shape = footprint.OpposedTransformer if plan.FOOTPRINTS["xfmr"].get("opposed") else footprint.Transformer
+    try:
+        # as network.inc writes them, to 0.1 pH, which is what the floorplan draws
+        shape(round(values["l_p_value"], 13), round(values["l_s_value"], 13), plan.WINDING_UM, plan.LEAD_UM)
+    except ValueError:
+        return 1.0
+    return 0.0
 
 
 def cost(results):
     """Sum of squared shortfalls against the targets, plus a small reward for slow_hot gain."""
-    t = TARGETS
+    t = DRAWN_TARGETS if DRAWN else TARGETS
     short = []
-    corner_names = [n for n in results if n != "noise"]
+    corner_names = [n for n in results if n not in ("noise", "fit")]
     short.append(t["s21_min_db"] - min(results[n]["s21_60"] for n in corner_names))
     short.append(max(results[n]["s21_60"] for n in corner_names) - t["s21_max_db"])
     for n in corner_names:
@@ -267,7 +287,8 @@ def cost(results):
     short.append(2 * (results["noise"]["nf_db"] - t["nf_db"]))
     short.append(results["fast_cold"]["c1_gain"] - t["c1_gain"])
     short.append(4 * (max(results[n]["c2_ratio"] for n in corner_names) - t["c2_ratio"]))
-    return sum(max(0.0, s) ** 2 for s in short) - 0.05 * results["slow_hot"]["s21_60"]
+    # a transformer that its footprint cannot hold is out of bounds
+    return sum(max(0.0, s) ** 2 for s in short) - 0.05 * results["slow_hot"]["s21_60"] + 50.0 * results["fit"]
 
 
 def to_unit(values):
@@ -341,11 +362,14 @@ def report(values, results):
     for name, _, _, _ in PARAMETERS:
         print(f"{name:16s} {values[name]:.4g}")
     for n, r in results.items():
-        print(n, " ".join(f"{k}={v:.3f}" for k, v in r.items()))
+        if isinstance(r, dict):
+            print(n, " ".join(f"{k}={v:.3f}" for k, v in r.items()))
+        else:
+            print(n, r)
 
 
 def main():
-    global CORE, FRAME
+    global CORE, FRAME, DRAWN
     parser = argparse.ArgumentParser()
     parser.add_argument("--iterations", type=int, default=150, help="Nelder-Mead steps")
     parser.add_argument("--jobs", type=int, default=5)
@@ -353,12 +377,13 @@ def main():
     parser.add_argument("--core", type=Path, default=CORE, help="tap_core netlist, schematic or extracted")
     parser.add_argument("--frame", type=Path, default=FRAME, help="tap_frame netlist, schematic or extracted")
     parser.add_argument("--inductors-only", action="store_true",
-                        help="search the inductor models alone, with the drawn core as it is")
+                        help="search the inductor models alone, with the drawn core as it is, against the drawn targets")
     parser.add_argument("--no-write", action="store_true", help="print the result only")
     args = parser.parse_args()
     CORE = args.core
     FRAME = args.frame
     if args.inductors_only:
+        DRAWN = True
         SEARCHED.difference_update(n for n, kind, _, _ in PARAMETERS if kind != "param")
 
     start = read_values()

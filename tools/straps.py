@@ -10,12 +10,12 @@ KINDS = ("signal", "ground", "supply", "bias")
 
 # Height of each top metal's bottom over the silicon, the sum of the layers under it in the kit's
 # stack (libs.tech/parasitics/itf/sg13g2_typ.itf), um
-HEIGHT_UM = {(50, 0): 5.48, (67, 0): 7.0, (126, 0): 8.8, (134, 0): 15.6}
+HEIGHT_UM = {(30, 0): 3.96, (50, 0): 5.48, (67, 0): 7.0, (126, 0): 8.8, (134, 0): 15.6}
 # Capacitance to the substrate of each metal alone, aF per um2 and aF per um of edge, as
-# Magic's extraction rules for the kit give them (metal4 to metal7 of ihp-sg13g2-extract.tech, style ngspice)
-AREA_AF = {(50, 0): 8.948, (67, 0): 7.136, (126, 0): 5.649, (134, 0): 3.233}
-EDGE_AF = {(50, 0): 29.083, (67, 0): 27.527, (126, 0): 37.383, (134, 0): 31.175}
-METAL = {(50, 0): "Metal4", (67, 0): "Metal5", (126, 0): "TopMetal1", (134, 0): "TopMetal2"}
+# Magic's extraction rules for the kit give them (metal3 to metal7 of ihp-sg13g2-extract.tech, style ngspice)
+AREA_AF = {(30, 0): 11.994, (50, 0): 8.948, (67, 0): 7.136, (126, 0): 5.649, (134, 0): 3.233}
+EDGE_AF = {(30, 0): 31.352, (50, 0): 29.083, (67, 0): 27.527, (126, 0): 37.383, (134, 0): 31.175}
+METAL = {(30, 0): "Metal3", (50, 0): "Metal4", (67, 0): "Metal5", (126, 0): "TopMetal1", (134, 0): "TopMetal2"}
 
 MU0_PH_PER_UM = 4e-7 * math.pi * 1e6
 

@@ -12,7 +12,7 @@ C {iopin.sym} -480 -260 0 1 {name=p4 lab=vcc_s1}
 C {iopin.sym} -480 40 0 1 {name=p5 lab=sense1}
 C {iopin.sym} -480 380 0 1 {name=p6 lab=e1}
 C {iopin.sym} -480 460 0 1 {name=p7 lab=sub}
-C {sg13g2_pr/cap_cmim.sym} -300 120 0 0 {name=C1 model=cap_cmim w=8.95u l=8.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 120 0 0 {name=C1 model=cap_cmim w=6.20u l=6.20u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 400 200 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 600 200 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
@@ -21,7 +21,7 @@ C {sg13g2_pr/npn13G2.sym} 1000 200 0 0 {name=Q1e model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=Q1f model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
-C {sg13g2_pr/rppd.sym} 720 -160 2 0 {name=R1 model=rppd w=6e-6 l=5.97u m=1 b=0 body=sub spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 720 -160 2 0 {name=R1 model=rppd w=6e-6 l=20.64u m=1 b=0 body=sub spiceprefix=X}
 N -480 90 -300 90 {}
 N -200 150 -200 260 {}
 N -200 260 -480 260 {}
@@ -98,3 +98,7 @@ its collector sits on a pmos diode} -180 400 0 0 0.2 0.2 {}
 T {cascode, 6 emitters} 790 -10 0 0 0.2 0.2 {}
 T {damps the interstage primary;
 sized by tools/size_network.py} 750 -175 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=Cb2 model=cap_cmim w=9e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -130 0 1 {name=l300 lab=vcas1}
+C {lab_pin.sym} 1000 -70 0 1 {name=l301 lab=vcc_s1}
+T {local bypass of the cascode base} 1040 -110 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 20 310 0 0 {name=Re13 model=rppd w=4e-6 l=1e-6 m=1 b=0 body=sub spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=6}
 C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=6}
-C {sg13g2_pr/cap_cmim.sym} 3100 -50 0 1 {name=C1 model=cap_cmim w=6.47u l=6.47u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 -50 0 1 {name=C1 model=cap_cmim w=6.00u l=6.00u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3200 -250 2 0 {name=R2 model=rppd w=30e-6 l=1.60e-6 m=1 b=0 body=sub spiceprefix=X}
 N 20 230 20 255 {}
 N 20 255 20 280 {}
