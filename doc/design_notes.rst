@@ -1119,4 +1119,6 @@ a clean clone with an empty HOME, with this floorplan and an infer_mismatch row 
 pending list, took 9 min 53 s of wall time: tap_core and tap_frame ended SIGNOFF PASS, every
 planted fault was caught, and prism_tap ended SIGNOFF FAIL only because nothing failed under
 that pending row (the mismatch samples are taken at tt, where the row holds), which is now
-removed.
+removed. The CI run at commit 6823360, from a clean clone with an empty HOME, then took 9 min
+31 s of wall time and ended SIGNOFF OPEN for prism_tap with model_s21 the one unmet row; the
+README's table and the datasheet are written from it.
