@@ -74,7 +74,7 @@ def draw_footprints(layout, cell, network):
     for name, spec in plan.FOOTPRINTS.items():
         move = placement(spec)
         if "primary" in spec:
-            kind = footprint.OpposedTransformer if spec.get("opposed") else footprint.Transformer
+            kind = footprint.transformer_kind(spec)
             shape = kind(network[spec["primary"]], network[spec["secondary"]], plan.WINDING_UM, plan.LEAD_UM)
             lines = shape.centrelines()
         else:

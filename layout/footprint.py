@@ -113,14 +113,8 @@ def ring_line(winding, first, last):
     return [ends["g2"], *corners, ends["g1"]]
 
 
-class Transformer:
-    """Primary and secondary one-turn octagons on one centre, the secondary inside.
-
-    The primary's leads leave the middle of its bottom flat downwards. The secondary's leave
-    its own bottom flat, run inside the primary to the right of the primary's leads and drop
-    through an underpass beside them, so the four ports sit in a row: p1, p2, s1, s2. The
-    coupling stays the model's.
-    """
+class _Windings:
+    """A primary and a secondary winding on the primary's centre, the secondary inside."""
 
     WINDING_SPACE_UM = 4.0
 
@@ -129,6 +123,19 @@ class Transformer:
         self.secondary = Winding(secondary_henry, width_um, lead_um)
         self.width = width_um
         self.centre = self.primary.centre
+
+
+class Transformer(_Windings):
+    """Primary and secondary one-turn octagons on one centre, the secondary inside.
+
+    The primary's leads leave the middle of its bottom flat downwards. The secondary's leave
+    its own bottom flat, run inside the primary to the right of the primary's leads and drop
+    through an underpass beside them, so the four ports sit in a row: p1, p2, s1, s2. The
+    coupling stays the model's.
+    """
+
+    def __init__(self, primary_henry, secondary_henry, width_um, lead_um):
+        super().__init__(primary_henry, secondary_henry, width_um, lead_um)
         pitch = self.primary.pitch
         space = self.WINDING_SPACE_UM
         # the secondary's two lead runs sit just inside the primary's bottom flat, and the
@@ -169,7 +176,7 @@ class Transformer:
         return self.primary.extent()
 
 
-class OpposedTransformer:
+class OpposedTransformer(_Windings):
     """Primary and secondary one-turn octagons on one centre, the secondary inside, with their
     leads on opposite sides: the primary's leave its bottom flat downwards, the secondary's leave
     its top flat upwards and cross over the primary's top flat. The transformer can then sit
@@ -177,13 +184,8 @@ class OpposedTransformer:
     model's.
     """
 
-    WINDING_SPACE_UM = 4.0
-
     def __init__(self, primary_henry, secondary_henry, width_um, lead_um):
-        self.primary = Winding(primary_henry, width_um, lead_um)
-        self.secondary = Winding(secondary_henry, width_um, lead_um)
-        self.width = width_um
-        self.centre = self.primary.centre
+        super().__init__(primary_henry, secondary_henry, width_um, lead_um)
         if self.secondary.outer + 2 * (self.WINDING_SPACE_UM + width_um) > self.primary.inner:
             raise ValueError(f"a {secondary_henry * 1e12:.1f} pH secondary does not fit inside a "
                              f"{primary_henry * 1e12:.1f} pH primary")
@@ -221,3 +223,8 @@ class OpposedTransformer:
         """Half width and height of the footprint with its ring, in the primary's frame."""
         ring = self.primary.outer / 2 + RING_SPACE_UM + RING_WIDTH_UM
         return ring, self.centre[1] + ring
+
+
+def transformer_kind(spec):
+    """The transformer class that a footprint entry of the plan asks for."""
+    return OpposedTransformer if spec.get("opposed") else Transformer

@@ -22,6 +22,7 @@ TOOLS = Path(__file__).resolve().parent
 ROOT = TOOLS.parent
 sys.path[:0] = [str(TOOLS), str(ROOT)]
 
+import results_table
 from results_table import CORNERS, VIEWS, limits, worst
 
 from prism_tap import tester
@@ -171,10 +172,7 @@ def row_status(report, path):
 def unmet_sentence(status, specs):
     """One sentence naming the rows of the specification that the run left unmet, or nothing."""
     unmet = [name for name, spec in specs.items() if status.get(name) == "unmet" and not spec.get("stretch")]
-    if not unmet:
-        return ""
-    return ("The amplifier with the drawn floorplan misses the rows that signoff/pending lists: "
-            + ", ".join(f"``{name}``" for name in unmet) + ".")
+    return results_table.unmet_sentence(unmet, "``")
 
 
 def logged(path, names):

@@ -66,11 +66,13 @@ def unmet_rows(report_json, config):
     return [name for name, spec in specs.items() if name in failed and not spec.get("stretch")]
 
 
-def unmet_sentence(rows):
+def unmet_sentence(rows, mark=""):
+    """The sentence, for the README and the datasheet, that names the unmet rows, or nothing.
+    mark quotes each name (the datasheet's reStructuredText takes ``)."""
     if not rows:
         return ""
-    return (" The amplifier with the drawn floorplan misses the rows that signoff/pending lists: "
-            + ", ".join(rows) + ".")
+    return ("The amplifier with the drawn floorplan misses the rows that signoff/pending lists: "
+            + ", ".join(f"{mark}{name}{mark}" for name in rows) + ".")
 
 
 def main():
@@ -82,6 +84,7 @@ def main():
         raise SystemExit(f"{readme} has no results markers")
     # values.csv sits in the run's spec folder, beside which the run wrote report.json
     missed = unmet_sentence(unmet_rows(values_csv.parent.parent / "report.json", config))
+    missed = f" {missed}" if missed else ""
     body = (f"{START}\nFrom `{run}`{where}.{missed} Each cell is the worst value at that corner, over the "
             f"mismatch samples where the row has them.\n\n{table(values_csv, config)}\n{END}")
     head, rest = text.split(START, 1)

@@ -262,7 +262,7 @@ def transformer_misfit(values):
     sys.path.insert(0, str(ROOT / "layout"))
     import footprint
     import plan
-    shape = footprint.OpposedTransformer if plan.FOOTPRINTS["xfmr"].get("opposed") else footprint.Transformer
+    shape = footprint.transformer_kind(plan.FOOTPRINTS["xfmr"])
     try:
         # as network.inc writes them, to 0.1 pH, which is what the floorplan draws
         shape(round(values["l_p_value"], 13), round(values["l_s_value"], 13), plan.WINDING_UM, plan.LEAD_UM)
