@@ -1070,6 +1070,15 @@ Failures met on the way, with their fixes:
   slits against the pad rules, slit rules on Metal3 and Metal4 at the ground sites, a plane
   running under a snubber resistor (now left out there), and a 10 ohm snubber resistor too long
   for its band (now 2 um wide and 1.58 um long).
+- A sliver of a Metal3 slit in tap_frame: 0.5 um by 18 um at (-153.5, 337.75), a space under
+  the 0.6 um that Mn.f asks beside metal wider than 10 um over a run of more than 10 um. The
+  kit's deck as run here (``run_drc.py``, main and maximal sets, density off) and the sign-off's
+  DRC reported none; a check of the rules on a clean checkout reported it. Cause: where a
+  snubber's cutout or a plane's slit-free edge crossed a slit, the part of it left inside the
+  plane was cut all the same, however thin. Fix: each part of a cut less than a slit (3 um)
+  across is left out, and a slit cut short along its length stays, which keeps Slt.c met; the
+  frame has no slit under 3 um across now, and ``signoff/tap_frame.toml`` ends SIGNOFF PASS
+  (work tree).
 - The planted fault that swapped the two stage planes at the frame instance no longer breaks
   ``k``: with the planes joined by 1.4 pH it left K at 5.0 or more at every corner. Its
   successor wires the output coil's cold end to the stage-2 supply pin in place of its decap

@@ -188,7 +188,9 @@ def draw_tie(drawing):
 # set half a pitch along, on one grid for the whole frame; so every 30 um square of the plane
 # meets a slit, and the plane stays one piece. They are cut only where the plane is over 30 um
 # wide both ways. Metal3 that leaves a ground pad runs at least PAD_EXIT_UM (Pad.fR), and a
-# landing's stack needs whole metal, so no slit comes near either.
+# landing's stack needs whole metal, so no slit comes near either. Where those bounds cut a slit
+# short across, that part is left out: a sliver of a slit is a space between wide metal, which
+# needs 0.6 um over a run of more than 10 um (Mn.f), and it would do nothing for the plane's width.
 SLIT_UM = 3.0
 SLIT_PITCH_UM = 25.0
 SLIT_LENGTH_UM = 18.0
@@ -225,7 +227,9 @@ def slitted(region, keep=None):
     cut = slits((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)) & wide_part(region)
     if keep is not None:
         cut = cut - keep
-    return region - cut
+    # an opening just under half a slit takes off each part of a cut less than a slit across
+    half = um(SLIT_UM / 2 - GRID)
+    return region - (cut.sized(-half).sized(half) & cut)
 
 
 def plane_cutouts(name):
