@@ -215,10 +215,14 @@ def slits(box):
     return region_of(found)
 
 
+def opened(region, half):
+    """The part of a region that a square of side 2 * half (um) can sweep."""
+    return region.sized(-um(half)).sized(um(half)) & region
+
+
 def wide_part(region):
     """The part of a region that is over SLOT_FREE_UM wide in every direction."""
-    half = um(SLOT_FREE_UM / 2)
-    return region.sized(-half).sized(half) & region
+    return opened(region, SLOT_FREE_UM / 2)
 
 
 def slitted(region, keep=None):
@@ -228,8 +232,7 @@ def slitted(region, keep=None):
     if keep is not None:
         cut = cut - keep
     # an opening just under half a slit takes off each part of a cut less than a slit across
-    half = um(SLIT_UM / 2 - GRID)
-    return region - (cut.sized(-half).sized(half) & cut)
+    return region - opened(cut, SLIT_UM / 2 - GRID)
 
 
 def plane_cutouts(name):
